@@ -1,0 +1,41 @@
+reimix LO-to-RF isolation
+* ===========================================================================
+* isolation.sp: LO power delivered into the RF termination
+* ===========================================================================
+
+.include cells/reimix.spice
+.include benches/sources.spice
+
+* ---------------------------------------------------------------------------
+* Stimulus
+* ---------------------------------------------------------------------------
+* Open-circuit amplitude of a 100 ohm source: A = sqrt(8 R P)
+.param flo=76.9e9
+.param alo={sqrt(0.8*10**(-3/10))}
+
+vcc      VCC    0      {vdd}
+* RF source off, its 100 ohm still terminating the port
+vrf      rfs    0      dc 0
+rrf      rfs    rfi    100
+xbrf     rfi    RFP    RFN    balun
+vlo      los    0      dc 0 sin(0 {alo} {flo})
+rlo      los    loi    100
+xblo     loi    LOP    LON    balun
+xctl     IREF   PD     TRIM0  TRIM1  TRIM2  controls  code=4 pd=0
+
+* ---------------------------------------------------------------------------
+* Mixer and IF load
+* ---------------------------------------------------------------------------
+xdut     RFP RFN LOP LON IFP IFN IREF PD TRIM0 TRIM1 TRIM2 VCC 0  reimix
+cload    IFP    IFN    0.5p
+
+.save v(rfi) v(ifp) v(ifn)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran 0.25p 15n 0 0.25p
+wrdata isolation.txt v(rfi)
+.endc
+.end

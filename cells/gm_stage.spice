@@ -1,0 +1,34 @@
+* ===========================================================================
+* gm_stage.spice: npn RF transconductor pair
+* ===========================================================================
+
+.subckt gm_stage RFP RFN C1P C1N VBG VEE
+
+* ---------------------------------------------------------------------------
+* Transconductors
+* ---------------------------------------------------------------------------
+* Nx = 4 keeps 2.5 mA near 0.6 mA per unit, where fT is about 230 GHz
+* and the model's own emitter resistance is 7 ohm.
+xq1    C1P RFP e1  VEE  npn13G2  Nx=4
+xq2    C1N RFN e2  VEE  npn13G2  Nx=4
+
+* emitter degeneration, about 5 ohm
+xre1   e1  VEE VEE      rsil     w=4u     l=1.6u
+xre2   e2  VEE VEE      rsil     w=4u     l=1.6u
+
+* ---------------------------------------------------------------------------
+* Base bias
+* ---------------------------------------------------------------------------
+* 2 kohm is a light shunt on the 50 ohm source half at 77 GHz
+xrb1   VBG RFP VEE      rppd     w=0.5u   l=3.6u
+xrb2   VBG RFN VEE      rppd     w=0.5u   l=3.6u
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads
+* ---------------------------------------------------------------------------
+xcw1   RFP VEE          cparasitic  c=5f
+xcw2   RFN VEE          cparasitic  c=5f
+xcw3   C1P VEE          cparasitic  c=6f
+xcw4   C1N VEE          cparasitic  c=6f
+
+.ends gm_stage
