@@ -4,8 +4,9 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/reimix.toml
+CORNERS := tt slow_hot slow_cold fast_cold
 
-.PHONY: setup tt test pytest signoff clean
+.PHONY: setup tt test pytest signoff bias clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -33,6 +34,14 @@ pytest:
 
 signoff:
 	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# Block benches that no row runs
+# ---------------------------------------------------------------------------
+bias: setup
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) bias --corner $$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

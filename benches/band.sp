@@ -38,13 +38,13 @@ option numdgt=12
 
 * LO 100 MHz below each RF
 foreach rf 76 77 79 81
+  reset
   let frf = $rf*1e9
   let flo = frf - 100e6
   alter @vrf[sin] = [ 0 28.284e-3 $&frf ]
   alter @vlo[sin] = [ 0 0.63317 $&flo ]
   tran 0.25p 15n 0 0.25p
-  wrdata band$rf.txt v(ifp) v(ifn) v(rfp) v(rfn)
-  destroy all
+  wrdata band{$rf}.txt v(ifp) v(ifn) v(rfp) v(rfn)
 end
 .endc
 .end

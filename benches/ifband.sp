@@ -38,11 +38,11 @@ option numdgt=12
 
 * RF fixed at 77 GHz, LO moved
 foreach ifmhz 100 500
+  reset
   let flo = 77e9 - $ifmhz*1e6
   alter @vlo[sin] = [ 0 0.63317 $&flo ]
   tran 0.25p 15n 0 0.25p
-  wrdata ifband$ifmhz.txt v(ifp) v(ifn) v(rfp) v(rfn)
-  destroy all
+  wrdata ifband{$ifmhz}.txt v(ifp) v(ifn) v(rfp) v(rfn)
 end
 .endc
 .end

@@ -25,6 +25,8 @@ xblo     loi    lobp   lobn   balun
 * DC blocks let ilo hold one switch pair on for the small-signal runs
 cblop    lobp   LOP    10p
 cblon    lobn   LON    10p
+rlobp    lobp   0      1meg
+rlobn    lobn   0      1meg
 ilo      LON    LOP    dc 0
 xctl     IREF   PD     TRIM0  TRIM1  TRIM2  controls  code=4 pd=0
 
@@ -34,27 +36,27 @@ xctl     IREF   PD     TRIM0  TRIM1  TRIM2  controls  code=4 pd=0
 xdut     RFP RFN LOP LON IFP IFN IREF PD TRIM0 TRIM1 TRIM2 VCC 0  reimix
 cload    IFP    IFN    0.5p
 
-.save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.xp) v(xdut.xn)
-
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* conversion gain, to refer the IF buffer's noise
-tran 0.25p 15n 0 0.25p
-wrdata noise_conversion.txt v(ifp) v(ifn) v(rfp) v(rfn)
-destroy all
-
 * RF path with Q3 and Q6 held on
 * 190 uA across the 1.3 kohm base resistors moves the bases by 0.25 V
 alter ilo dc = 190u
-noise v(xdut.xp, xdut.xn) vrf lin 1 77e9 77e9
-print inoise_spectrum onoise_spectrum > noise_rf.txt
+noise v(xdut.xp, xdut.xn) vrf lin 1 77e9 77e9 1
+print all > noise_rf.txt
 destroy all
 
 * IF buffer at 100 MHz, with each device's share
-noise v(ifp, ifn) vrf lin 1 100e6 100e6
+noise v(ifp, ifn) vrf lin 1 100e6 100e6 1
 print all > noise_if.txt
+destroy all
+
+* conversion gain from a fresh operating point, to refer the IF noise
+reset
+save v(ifp) v(ifn) v(rfp) v(rfn)
+tran 0.25p 15n 0 0.25p
+wrdata noise_conversion.txt v(ifp) v(ifn) v(rfp) v(rfn)
 .endc
 .end

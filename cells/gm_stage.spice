@@ -17,6 +17,14 @@ xre1   e1  VEE VEE      rsil     w=4u     l=1.6u
 xre2   e2  VEE VEE      rsil     w=4u     l=1.6u
 
 * ---------------------------------------------------------------------------
+* Neutralization
+* ---------------------------------------------------------------------------
+* Cross-coupled caps equal to Cbc at 2.5 mA (7.0 fF at 77 GHz) cancel the
+* reverse path that carries LO leakage from the quad back to the RF pins.
+xcn1   C1P RFN          cap_cmim w=2.1u   l=2.1u
+xcn2   C1N RFP          cap_cmim w=2.1u   l=2.1u
+
+* ---------------------------------------------------------------------------
 * Base bias
 * ---------------------------------------------------------------------------
 * 2 kohm is a light shunt on the 50 ohm source half at 77 GHz

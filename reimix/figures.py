@@ -7,6 +7,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from reimix import spectrum
 
 # ---------------------------------------------------------------------------
@@ -48,9 +50,20 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def window_mean(time, signal):
-    inside = (time >= START) & (time <= STOP)
-    return float(signal[inside].mean()), float(signal[inside].min()), float(signal[inside].max())
+def average(time, signal, start, stop):
+    """Time average over [start, stop] on the simulator's own steps."""
+    inside = (time >= start) & (time <= stop)
+    if time[0] > start or time[-1] < stop or inside.sum() < 2:
+        raise spectrum.MeasurementError("waveform is truncated before the window ends")
+    return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def level(name, time, signal):
+    """Mean over the window, and its change from the window 2 ns earlier."""
+    mean = average(time, signal, START, STOP)
+    emit(name, mean)
+    emit(f"{name}_drift", mean - average(time, signal, START - SHIFT, STOP - SHIFT))
+    return mean
 
 
 # ---------------------------------------------------------------------------
@@ -85,21 +98,32 @@ def conversion():
 
     data = spectrum.read_waveforms(folder / "conversion30.txt")
     time = data["time"]
-    supply_current, _, _ = window_mean(time, -data["i(vcc)"])
+    supply_current = average(time, -data["i(vcc)"], START, STOP)
     emit("dc_power_mw", 1e3 * vdd * (supply_current + IREF))
 
     # bias with the LO running
-    quad = window_mean(time, data["quad_ma"])
-    vbq = window_mean(time, data["v(xdut.vbq)"])
-    x_cm = window_mean(time, (data["v(xdut.xp)"] + data["v(xdut.xn)"]) / 2)
-    if_cm = window_mean(time, (data["v(ifp)"] + data["v(ifn)"]) / 2)
-    emit("quad_ma", quad[0])
-    emit("quad_min_ma", quad[1])
-    emit("quad_max_ma", quad[2])
-    emit("vbq_v", vbq[0])
-    emit("x_cm_v", x_cm[0])
-    emit("if_cm_v", if_cm[0])
-    emit("feed_vsd_v", vdd - x_cm[0])
+    level("quad_ma", time, data["quad_ma"])
+    level("vbq_v", time, data["v(xdut.vbq)"])
+    x_cm = level("x_cm_v", time, (data["v(xdut.xp)"] + data["v(xdut.xn)"]) / 2)
+    level("if_cm_v", time, (data["v(ifp)"] + data["v(ifn)"]) / 2)
+    emit("feed_vsd_v", vdd - x_cm)
+
+    # trim law, gm current per device at each code
+    currents = []
+    for code in range(8):
+        values = read_printout(folder / f"trim{code}.txt")
+        currents.append((values["i(l.xdut.xxfmr.l1b)"] - values["i(l.xdut.xxfmr.l1a)"]) / 2)
+    nominal = currents[4]
+    errors = [abs(current / nominal - (6 + code) / 10) / ((6 + code) / 10)
+              for code, current in enumerate(currents)]
+    emit("igm_ma", 1e3 * nominal)
+    emit("igm_code0_ma", 1e3 * currents[0])
+    emit("igm_code7_ma", 1e3 * currents[7])
+    emit("trim_error_pct", 100 * spectrum.worst(errors, largest=True)[1])
+
+    # supply current with PD asserted, LO running
+    data = spectrum.read_waveforms(folder / "powerdown.txt")
+    emit("pd_ua", 1e6 * average(data["time"], -data["i(vcc)"], 1e-9, 2e-9))
 
 
 def band():
@@ -150,37 +174,61 @@ def read_printout(path):
     return values
 
 
+def device_noise(path):
+    """Each device's own output noise density (V/rtHz) from a noise summary."""
+    values = read_printout(path)
+    names = [name for name in values
+             if name.startswith("onoise_") and name != "onoise_spectrum"]
+    devices = {name[len("onoise_"):]: values[name] for name in names
+               if not any(name != other and name.startswith(other + "_") for other in names)}
+    if not devices:
+        raise spectrum.MeasurementError(f"{path}: no device noise")
+    total = sum(value ** 2 for value in devices.values())
+    if not math.isclose(total, values["onoise_spectrum"] ** 2, rel_tol=1e-3):
+        raise spectrum.MeasurementError(f"{path}: device noise does not add up to the total")
+    return values, devices
+
+
+def share(devices, names):
+    """Summed noise power of the devices whose path holds any of names."""
+    picked = [value ** 2 for device, value in devices.items()
+              if any(name in device for name in names)]
+    if not picked:
+        raise spectrum.MeasurementError(f"no device matches {names}")
+    return sum(picked)
+
+
 def noise():
-    """SSB noise figure estimate: 2 F_rf + F_if, both against 290 K."""
+    """SSB noise figure estimate, 2 F_rf + F_if, against a 290 K source."""
     folder = run_folder()
-    kt0 = BOLTZMANN * 290.0
-    source_noise = 4 * kt0 * SOURCE_OHM
+    source_noise = 4 * BOLTZMANN * 290.0 * SOURCE_OHM
+    buffer = [".xdut.xtia."]
 
-    # RF path, pair held on, the source resistor noiseless
-    rf = read_printout(folder / "noise_rf.txt")
-    factor_rf = 1 + rf["inoise_spectrum"] ** 2 / source_noise
+    # RF path at 77 GHz into the held-on pair's collectors
+    rf_values, rf_devices = device_noise(folder / "noise_rf.txt")
+    rf_gain = rf_values["onoise_spectrum"] / rf_values["inoise_spectrum"]
+    rf_density = rf_values["onoise_spectrum"] ** 2 - share(rf_devices, buffer)
+    factor_rf = 1 + rf_density / rf_gain ** 2 / source_noise
 
-    # IF buffer's share of the output noise at 100 MHz
-    contributions = read_printout(folder / "noise_if.txt")
-    tia = {name: value for name, value in contributions.items()
-           if name.startswith("onoise_") and ".xdut.xtia." in name
-           and name.count("_") == name.split(".")[0].count("_") + 0}
-    if not tia:
-        raise spectrum.MeasurementError("no IF buffer device in the noise contributions")
-    tia_density = sum(value ** 2 for value in tia.values())
+    # IF buffer at 100 MHz
+    _, if_devices = device_noise(folder / "noise_if.txt")
+    buffer_density = share(if_devices, buffer)
+    feeds = share(if_devices, [".xtia.xcore.xmfp.", ".xtia.xcore.xmfn."])
+    feedback = share(if_devices, [".xtia.xcore.xrf1.", ".xtia.xcore.xrf2."])
 
-    # refer through the conversion gain from the source's EMF
+    # referred through the conversion gain from the source's EMF
     data = spectrum.read_waveforms(folder / "noise_conversion.txt")
     time = data["time"]
     v_if = spectrum.differential(data, "v(ifp)", "v(ifn)")
-    # open-circuit EMF of a matched source is twice its delivered amplitude
+    # the open-circuit EMF of a matched source is twice its delivered amplitude
     emf = 2 * spectrum.dbm_to_peak_volts(-30.0, SOURCE_OHM)
     if_amplitude = abs(spectrum.tone(time, v_if, 100e6, START, STOP))
-    gain_from_emf = if_amplitude / emf
-    factor_if = tia_density / gain_from_emf ** 2 / source_noise
+    factor_if = buffer_density / (if_amplitude / emf) ** 2 / source_noise
 
     emit("nf_rf_dsb_db", 10 * math.log10(factor_rf))
-    emit("nf_if_db", 10 * math.log10(1 + factor_if))
+    emit("if_noise_factor", factor_if)
+    emit("feed_share_pct", 100 * feeds / buffer_density)
+    emit("feedback_share_pct", 100 * feedback / buffer_density)
     emit("nf_ssb_db", 10 * math.log10(2 * factor_rf + factor_if))
 
 

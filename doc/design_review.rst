@@ -1,0 +1,136 @@
+Design review
+=============
+
+1. Findings
+-----------
+
+The plan was reviewed against the specification before any circuit was
+designed, by reading and hand calculation only. The findings below, the
+fixes made to the plan, and the tests that cover each are listed in the
+following table. A test is marked as run only where this repository has run
+it, with the corners named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 25 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Run
+   * - R1
+     - The LO lifts each switching pair's mean emitter level by about
+       0.13 V. With VBQ from an open-loop replica, the quad would draw 5 to
+       7 mA instead of 2 mA, the feeds could not source it, and the quad would
+       saturate.
+     - high
+     - The TIA's input common-mode loop drives VBQ, so the quad sinks the
+       feed current whatever the LO does.
+     - Bench ``conversion`` prints the quad current, VBQ, the feed VSD and
+       the XP, XN and IF common modes over the window, each with its drift,
+       and the spectrum code refuses a window whose IF common mode or envelope
+       still drifts. A make target that sweeps LO power from -9 to 0 dBm is
+       not built yet (``signoff/pending``, key ``lo_sweep``).
+     - tt
+   * - R2
+     - The TIA line held the feeds' 2 mA and left 0.3 mA for the amplifier,
+       too little for a 500 MHz IF.
+     - high
+     - The amplifier has its own 2 x 1.5 mA and the loops 0.3 mA.
+     - Bench ``tia_loop`` prints each loop's unity-gain frequency beside its
+       phase margin, and bench ``tia_zt`` prints the transimpedance at 100 and
+       500 MHz with the quad's output capacitance and the 0.5 pF load.
+     - tt
+   * - R3
+     - No feed carrying 1 mA within 0.30 V is quieter than
+       sqrt(4kT I / VSD), so the first noise budget could not be built.
+     - high
+     - The feed is budgeted at 9.5 pA/rtHz and the noise figure is referred
+       through the conversion transconductance.
+     - Bench ``noise`` prints the feeds' and the feedback resistors' share of
+       the IF buffer's noise at slow_hot.
+     - slow_hot
+   * - R4
+     - Linearised only with the LO off, a loop could show 65 degrees there
+       and fall to 42 to 54 degrees in the running mixer.
+     - medium
+     - Every loop is taken with the LO off and with one switch pair held on
+       at the running current, and the worse counts.
+     - Bench ``tia_loop``, both points, every corner. A common-mode current
+       step in a conversion run is not built yet.
+     - tt
+   * - R5
+     - A signed droop figure would fail a mixer whose IF response rises.
+     - medium
+     - Both flatness figures are the largest absolute change in dB.
+     - ``tests/test_spectrum.py`` gives 0.4 dB for 10.0 and 10.4 dB in both
+       orders, and fails on a missing tone.
+     - pytest
+   * - R6
+     - A transformer transfer of 0.5 was assumed where the coupled-inductor
+       equations give 1.15 to 1.4, which would put the -30 dBm IF tone at the
+       TIA's clip.
+     - medium
+     - RF is set by the clip margin at fast_cold, not by gain.
+     - Bench ``conversion`` prints the gain at -30 and -40 dBm and their
+       difference, at every corner. An xfmr bench of T with the quad as its
+       load is not built yet.
+     - tt
+   * - R7
+     - The lock carried control-logic rows that the specification does not
+       name, and the logic would have sampled TRIM asynchronously.
+     - medium
+     - No logic. PD and TRIM act directly on the bias cell.
+     - ``signoff validate`` on the lock, and section 2 below.
+     - validate
+
+2. Lock against the specification
+---------------------------------
+
+Each row of the locked limits is compared with the specification's binding
+and stretch rows in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Locked row
+     - Specification
+     - Corners
+   * - function_tt
+     - the whole mixer works at transistor level at typical
+     - tt
+   * - conversion_gain
+     - at least 6 dB at 77 GHz, every corner, extracted core
+     - all four
+   * - rf_flatness
+     - within 3 dB of the 77 GHz gain at 76, 79 and 81 GHz, every corner
+     - all four
+   * - if_flatness
+     - 500 MHz IF within 3 dB of 100 MHz, every corner
+     - all four
+   * - if_phase_margin
+     - IF buffer phase margin of at least 55 degrees with its load
+     - all four
+   * - lo_rf_isolation
+     - at least 40 dB, worst of a fixed-seed mismatch run at typical
+     - tt, 30 samples
+   * - noise_figure
+     - at most 15 dB SSB at 77 GHz, hot slow corner, an estimate
+     - slow_hot
+   * - noise_figure_stretch
+     - 12 dB SSB, stretch
+     - slow_hot
+   * - dc_power
+     - at most 20 mW at typical, 1.2 V and 27 C
+     - tt
+   * - model_agreement
+     - model gain within 1 dB of the transistors at each corner
+     - all four
+   * - p1db_stretch
+     - input P1dB of at least -6 dBm on the model, stretch
+     - all four
+
+No row of the lock lacks a source in the specification, and no binding row
+of the specification lacks a locked row.
