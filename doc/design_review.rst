@@ -8,7 +8,8 @@ The plan was reviewed against the specification before any circuit was
 designed, by reading and hand calculation only. The findings below, the
 fixes made to the plan, and the tests that cover each are listed in the
 following table. A test is marked as run only where this repository has run
-it, with the corners named.
+it, with the corners named, in the whole ``signoff run`` recorded in the
+README.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +34,7 @@ it, with the corners named.
        and the spectrum code refuses a window whose IF common mode or envelope
        still drifts. A make target that sweeps LO power from -9 to 0 dBm is
        not built yet (``signoff/pending``, key ``lo_sweep``).
-     - tt
+     - all four corners
    * - R2
      - The TIA line held the feeds' 2 mA and left 0.3 mA for the amplifier,
        too little for a 500 MHz IF.
@@ -42,7 +43,7 @@ it, with the corners named.
      - Bench ``tia_loop`` prints each loop's unity-gain frequency beside its
        phase margin, and bench ``tia_zt`` prints the transimpedance at 100 and
        500 MHz with the quad's output capacitance and the 0.5 pF load.
-     - tt
+     - all four corners
    * - R3
      - No feed carrying 1 mA within 0.30 V is quieter than
        sqrt(4kT I / VSD), so the first noise budget could not be built.
@@ -60,7 +61,7 @@ it, with the corners named.
        at the running current, and the worse counts.
      - Bench ``tia_loop``, both points, every corner. A common-mode current
        step in a conversion run is not built yet.
-     - tt
+     - all four corners
    * - R5
      - A signed droop figure would fail a mixer whose IF response rises.
      - medium
@@ -75,9 +76,10 @@ it, with the corners named.
      - medium
      - RF is set by the clip margin at fast_cold, not by gain.
      - Bench ``conversion`` prints the gain at -30 and -40 dBm and their
-       difference, at every corner. An xfmr bench of T with the quad as its
-       load is not built yet.
-     - tt
+       difference, at every corner. The difference is 0.09 dB at tt and
+       0.22 dB at fast_cold, which misses the 0.2 dB aim there. An xfmr
+       bench of T with the quad as its load is not built yet.
+     - all four corners
    * - R7
      - The lock carried control-logic rows that the specification does not
        name, and the logic would have sampled TRIM asynchronously.

@@ -24,6 +24,10 @@ SHIFT = 2e-9
 CM_TOLERANCE = 5e-3
 ENVELOPE_TOLERANCE_DB = 0.2
 
+# Power-down and trim bounds that no row of the specification holds
+PD_LIMIT_UA = 10.0
+TRIM_LIMIT_PCT = 5.0
+
 LO_DBM = -3.0
 SOURCE_OHM = 100.0
 IREF = 100e-6
@@ -58,6 +62,16 @@ def average(time, signal, start, stop):
     return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
+def column(data, name):
+    if name not in data:
+        raise spectrum.MeasurementError(f"no waveform named {name}")
+    return data[name]
+
+
+def common(data, positive, negative):
+    return (column(data, positive) + column(data, negative)) / 2
+
+
 def level(name, time, signal):
     """Mean over the window, and its change from the window 2 ns earlier."""
     mean = average(time, signal, START, STOP)
@@ -67,94 +81,8 @@ def level(name, time, signal):
 
 
 # ---------------------------------------------------------------------------
-# Conversion gain of one run
+# ngspice print-outs
 # ---------------------------------------------------------------------------
-def gain(path, f_rf, f_lo, settled=True):
-    data = spectrum.read_waveforms(path)
-    time = data["time"]
-    v_if = spectrum.differential(data, "v(ifp)", "v(ifn)")
-    v_rf = spectrum.differential(data, "v(rfp)", "v(rfn)")
-    if settled:
-        f_if = f_rf - f_lo
-        if_cm = (data["v(ifp)"] + data["v(ifn)"]) / 2
-        spectrum.assert_settled(time, if_cm, f_if, START, STOP, SHIFT,
-                                CM_TOLERANCE, math.inf)
-        spectrum.assert_settled(time, v_if, f_if, START, STOP, SHIFT,
-                                math.inf, ENVELOPE_TOLERANCE_DB)
-    return spectrum.conversion_gain_db(time, v_if, v_rf, f_rf, f_lo, START, STOP)
-
-
-# ---------------------------------------------------------------------------
-# Benches
-# ---------------------------------------------------------------------------
-def conversion():
-    folder = run_folder()
-    vdd = supply()
-    gain30 = gain(folder / "conversion30.txt", 77e9, 76.9e9)
-    gain40 = gain(folder / "conversion40.txt", 77e9, 76.9e9)
-    emit("gain_db", gain30)
-    emit("gain40_db", gain40)
-    emit("compression_db", abs(gain30 - gain40))
-
-    data = spectrum.read_waveforms(folder / "conversion30.txt")
-    time = data["time"]
-    supply_current = average(time, -data["i(vcc)"], START, STOP)
-    emit("dc_power_mw", 1e3 * vdd * (supply_current + IREF))
-
-    # bias with the LO running
-    level("quad_ma", time, data["quad_ma"])
-    level("vbq_v", time, data["v(xdut.vbq)"])
-    x_cm = level("x_cm_v", time, (data["v(xdut.xp)"] + data["v(xdut.xn)"]) / 2)
-    level("if_cm_v", time, (data["v(ifp)"] + data["v(ifn)"]) / 2)
-    emit("feed_vsd_v", vdd - x_cm)
-
-    # trim law, gm current per device at each code
-    currents = []
-    for code in range(8):
-        values = read_printout(folder / f"trim{code}.txt")
-        currents.append((values["i(l.xdut.xxfmr.l1b)"] - values["i(l.xdut.xxfmr.l1a)"]) / 2)
-    nominal = currents[4]
-    errors = [abs(current / nominal - (6 + code) / 10) / ((6 + code) / 10)
-              for code, current in enumerate(currents)]
-    emit("igm_ma", 1e3 * nominal)
-    emit("igm_code0_ma", 1e3 * currents[0])
-    emit("igm_code7_ma", 1e3 * currents[7])
-    emit("trim_error_pct", 100 * spectrum.worst(errors, largest=True)[1])
-
-    # supply current with PD asserted, LO running
-    data = spectrum.read_waveforms(folder / "powerdown.txt")
-    emit("pd_ua", 1e6 * average(data["time"], -data["i(vcc)"], 1e-9, 2e-9))
-
-
-def band():
-    folder = run_folder()
-    gains = {}
-    for rf_ghz in (76, 77, 79, 81):
-        f_rf = rf_ghz * 1e9
-        gains[rf_ghz] = gain(folder / f"band{rf_ghz}.txt", f_rf, f_rf - 100e6)
-        emit(f"gain{rf_ghz}_db", gains[rf_ghz])
-    emit("flatness_db", spectrum.flatness_db(gains[77], [gains[76], gains[79], gains[81]]))
-
-
-def ifband():
-    folder = run_folder()
-    gains = {}
-    for if_mhz in (100, 500):
-        gains[if_mhz] = gain(folder / f"ifband{if_mhz}.txt", 77e9, 77e9 - if_mhz * 1e6)
-        emit(f"gain{if_mhz}_db", gains[if_mhz])
-    emit("flatness_db", spectrum.flatness_db(gains[100], [gains[500]]))
-
-
-def isolation():
-    data = spectrum.read_waveforms(run_folder() / "isolation.txt")
-    f_lo = 76.9e9
-    time = data["time"]
-    spectrum.assert_settled(time, data["v(rfi)"], f_lo, START, STOP, SHIFT,
-                            CM_TOLERANCE, 1.0)
-    amplitude = abs(spectrum.tone(time, data["v(rfi)"], f_lo, START, STOP))
-    emit("lo_rf_db", spectrum.isolation_db(LO_DBM, amplitude, SOURCE_OHM))
-
-
 def read_printout(path):
     """Values of an ngspice 'print' redirected to a file, by name."""
     path = Path(path)
@@ -184,7 +112,7 @@ def device_noise(path):
     if not devices:
         raise spectrum.MeasurementError(f"{path}: no device noise")
     total = sum(value ** 2 for value in devices.values())
-    if not math.isclose(total, values["onoise_spectrum"] ** 2, rel_tol=1e-3):
+    if not math.isclose(total, column(values, "onoise_spectrum") ** 2, rel_tol=1e-3):
         raise spectrum.MeasurementError(f"{path}: device noise does not add up to the total")
     return values, devices
 
@@ -198,6 +126,106 @@ def share(devices, names):
     return sum(picked)
 
 
+# ---------------------------------------------------------------------------
+# Conversion gain of one run
+# ---------------------------------------------------------------------------
+def gain(path, f_rf, f_lo):
+    """Conversion gain of one run, refused while its IF still drifts."""
+    data = spectrum.read_waveforms(path)
+    time = data["time"]
+    v_if = spectrum.differential(data, "v(ifp)", "v(ifn)")
+    v_rf = spectrum.differential(data, "v(rfp)", "v(rfn)")
+    f_if = f_rf - f_lo
+    spectrum.assert_settled(time, common(data, "v(ifp)", "v(ifn)"), f_if,
+                            START, STOP, SHIFT, CM_TOLERANCE, math.inf)
+    spectrum.assert_settled(time, v_if, f_if, START, STOP, SHIFT,
+                            math.inf, ENVELOPE_TOLERANCE_DB)
+    return spectrum.conversion_gain_db(time, v_if, v_rf, f_rf, f_lo, START, STOP)
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+def conversion():
+    folder = run_folder()
+    vdd = supply()
+    gain30 = gain(folder / "conversion30.txt", 77e9, 76.9e9)
+    gain40 = gain(folder / "conversion40.txt", 77e9, 76.9e9)
+    emit("gain_db", gain30)
+    emit("gain40_db", gain40)
+    emit("compression_db", abs(gain30 - gain40))
+
+    data = spectrum.read_waveforms(folder / "conversion30.txt")
+    time = data["time"]
+    supply_current = average(time, -column(data, "i(vcc)"), START, STOP)
+    emit("dc_power_mw", 1e3 * vdd * (supply_current + IREF))
+
+    # bias with the LO running
+    level("quad_ma", time, column(data, "quad_ma"))
+    level("vbq_v", time, column(data, "v(xdut.vbq)"))
+    x_cm = level("x_cm_v", time, common(data, "v(xdut.xp)", "v(xdut.xn)"))
+    level("if_cm_v", time, common(data, "v(ifp)", "v(ifn)"))
+    emit("feed_vsd_v", vdd - x_cm)
+
+    # trim law, gm current per device at each code
+    currents = []
+    for code in range(8):
+        values = read_printout(folder / f"trim{code}.txt")
+        currents.append((column(values, "i(l.xdut.xxfmr.l1b)")
+                         - column(values, "i(l.xdut.xxfmr.l1a)")) / 2)
+    nominal = currents[4]
+    errors = [abs(current / nominal - (6 + code) / 10) / ((6 + code) / 10)
+              for code, current in enumerate(currents)]
+    emit("igm_ma", 1e3 * nominal)
+    emit("igm_code0_ma", 1e3 * currents[0])
+    emit("igm_code7_ma", 1e3 * currents[7])
+    trim_error = 100 * spectrum.worst(errors, largest=True)[1]
+    emit("trim_error_pct", trim_error)
+
+    # supply current with PD asserted, LO running
+    data = spectrum.read_waveforms(folder / "powerdown.txt")
+    pd_current = 1e6 * average(data["time"], -column(data, "i(vcc)"), 1e-9, 2e-9)
+    emit("pd_ua", pd_current)
+
+    # The sign-off bounds only row figures, so these two fail the bench here.
+    if pd_current >= PD_LIMIT_UA:
+        raise spectrum.MeasurementError(
+            f"supply current {pd_current:.3g} uA with PD asserted, limit {PD_LIMIT_UA:g} uA")
+    if trim_error >= TRIM_LIMIT_PCT:
+        raise spectrum.MeasurementError(
+            f"trim law off by {trim_error:.3g}%, limit {TRIM_LIMIT_PCT:g}%")
+
+
+def band():
+    folder = run_folder()
+    gains = {}
+    for rf_ghz in (76, 77, 79, 81):
+        f_rf = rf_ghz * 1e9
+        gains[rf_ghz] = gain(folder / f"band{rf_ghz}.txt", f_rf, f_rf - 100e6)
+        emit(f"gain{rf_ghz}_db", gains[rf_ghz])
+    emit("flatness_db", spectrum.flatness_db(gains[77], [gains[76], gains[79], gains[81]]))
+
+
+def ifband():
+    folder = run_folder()
+    gains = {}
+    for if_mhz in (100, 500):
+        gains[if_mhz] = gain(folder / f"ifband{if_mhz}.txt", 77e9, 77e9 - if_mhz * 1e6)
+        emit(f"gain{if_mhz}_db", gains[if_mhz])
+    emit("flatness_db", spectrum.flatness_db(gains[100], [gains[500]]))
+
+
+def isolation():
+    data = spectrum.read_waveforms(run_folder() / "isolation.txt")
+    f_lo = 76.9e9
+    time = data["time"]
+    termination = column(data, "v(rfi)")
+    spectrum.assert_settled(time, termination, f_lo, START, STOP, SHIFT,
+                            CM_TOLERANCE, 1.0)
+    amplitude = abs(spectrum.tone(time, termination, f_lo, START, STOP))
+    emit("lo_rf_db", spectrum.isolation_db(LO_DBM, amplitude, SOURCE_OHM))
+
+
 def noise():
     """SSB noise figure estimate, 2 F_rf + F_if, against a 290 K source."""
     folder = run_folder()
@@ -206,7 +234,7 @@ def noise():
 
     # RF path at 77 GHz into the held-on pair's collectors
     rf_values, rf_devices = device_noise(folder / "noise_rf.txt")
-    rf_gain = rf_values["onoise_spectrum"] / rf_values["inoise_spectrum"]
+    rf_gain = column(rf_values, "onoise_spectrum") / column(rf_values, "inoise_spectrum")
     rf_density = rf_values["onoise_spectrum"] ** 2 - share(rf_devices, buffer)
     factor_rf = 1 + rf_density / rf_gain ** 2 / source_noise
 

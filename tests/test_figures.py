@@ -157,3 +157,58 @@ def test_run_whose_common_mode_still_drifts_fails(tmp_path):
 
     with pytest.raises(MeasurementError, match="drift|settl"):
         figures.gain(tmp_path / "run.txt", 77e9, 76.9e9)
+
+
+# ---------------------------------------------------------------------------
+# Conversion bench: power-down and trim stand-in checks
+# ---------------------------------------------------------------------------
+
+def conversion_folder(folder, pd_ua=1.0, trim_scale=None):
+    """A run folder as bench conversion writes it, 2.5 mA per gm device."""
+    for level in (30, 40):
+        conversion_run(folder / f"conversion{level}.txt", if_drift=0.0)
+        if level == 30:
+            path = folder / "conversion30.txt"
+            lines = path.read_text().splitlines()
+            lines[0] += " i(vcc) v(xdut.vbq) v(xdut.xp) v(xdut.xn) quad_ma"
+            lines[1:] = [line + " -1.1e-02 7.1e-01 9.1e-01 9.1e-01 1.9e+00" for line in lines[1:]]
+            path.write_text("\n".join(lines) + "\n")
+    for code in range(8):
+        current = 2.5e-3 * (6 + code) / 10 * (trim_scale or {}).get(code, 1.0)
+        write_printout(folder / f"trim{code}.txt",
+                       {"i(l.xdut.xxfmr.l1a)": -current, "i(l.xdut.xxfmr.l1b)": current})
+    time = np.linspace(0, 2e-9, 2001)
+    write_waveforms(folder / "powerdown.txt", {"time": time, "i(vcc)": -pd_ua * 1e-6 + 0 * time})
+
+
+def run_conversion(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    figures.conversion()
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_conversion_reads_power_and_trim(tmp_path, monkeypatch, capsys):
+    conversion_folder(tmp_path, pd_ua=1.5)
+
+    printed = run_conversion(tmp_path, monkeypatch, capsys)
+
+    assert float(printed["dc_power_mw"]) == pytest.approx(1.2 * (11e-3 + 100e-6) * 1e3, rel=1e-4)
+    assert float(printed["pd_ua"]) == pytest.approx(1.5, rel=1e-6)
+    assert float(printed["igm_ma"]) == pytest.approx(2.5, rel=1e-6)
+    assert float(printed["trim_error_pct"]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_power_down_current_at_its_bound_fails(tmp_path, monkeypatch, capsys):
+    conversion_folder(tmp_path, pd_ua=12.0)
+
+    with pytest.raises(MeasurementError, match="PD asserted"):
+        run_conversion(tmp_path, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("scale", [{0: 1.08, 7: 1.02}, {0: 1.02, 7: 1.08}])
+def test_trim_law_takes_the_worst_code_in_either_order(tmp_path, monkeypatch, capsys, scale):
+    conversion_folder(tmp_path, trim_scale=scale)
+
+    with pytest.raises(MeasurementError, match="trim law off by 8%"):
+        run_conversion(tmp_path, monkeypatch, capsys)

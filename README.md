@@ -1,6 +1,6 @@
 # reimix
 
-reimix is a double-balanced 77 GHz downconversion mixer for the receive channel of an automotive radar on IHP SG13G2. It converts a 76 to 81 GHz RF input to an IF of 100 to 500 MHz with a -3 dBm LO, runs from a 1.2 V rail (1.14 to 1.26 V) over -40 to 125 C, and draws about 13 mW.
+reimix is a double-balanced 77 GHz downconversion mixer for the receive channel of an automotive radar on IHP SG13G2. It converts a 76 to 81 GHz RF input to an IF of 100 to 500 MHz with a -3 dBm LO, runs from a 1.2 V rail (1.14 to 1.26 V) over -40 to 125 C, and draws 13.4 mW at tt.
 
 ## 1. Design
 
@@ -49,25 +49,32 @@ All figures below come from the schematic (transistors with estimated wire loads
 
 | Figure (bench) | Limit | tt | slow_hot | slow_cold | fast_cold |
 |----------------|-------|----|----------|-----------|-----------|
-| Conversion gain, dB (conversion) | at least 6 | 11.83 | 8.36 | 13.62 | 14.45 |
-| Gain at -40 dBm less gain at -30 dBm, dB (conversion) | | 0.05 | 0.02 | 0.04 | 0.15 |
-| RF flatness, 76 to 81 GHz, dB (band) | at most 3 | 0.82 | 0.76 | 0.78 | 0.88 |
-| IF flatness, 100 to 500 MHz, dB (ifband) | at most 3 | 0.07 | 0.17 | 0.04 | 0.03 |
+| Conversion gain at 77 GHz, dB (conversion) | at least 6 | 13.27 | 9.22 | 14.60 | 15.99 |
+| Gain at -40 dBm less gain at -30 dBm, dB (conversion) | | 0.09 | 0.04 | 0.10 | 0.22 |
+| RF flatness, 76 to 81 GHz, dB (band) | at most 3 | 0.17 | 0.23 | 0.10 | 0.41 |
+| IF flatness, 100 to 500 MHz, dB (ifband) | at most 3 | 0.04 | 0.18 | 0.03 | 0.03 |
 | IF buffer phase margin, worst loop, deg (tia_loop) | at least 55 | 83.7 | 96.5 | 79.2 | 77.1 |
-| DC power, mW (conversion) | at most 20 at tt | 13.35 | 11.94 | 12.26 | 14.83 |
+| IF buffer transimpedance at 100 MHz, ohm (tia_loop) | | 168 | 163 | 197 | 163 |
+| DC power, mW (conversion) | at most 20 at tt | 13.35 | 11.94 | 12.26 | 14.81 |
 | Quad current with the LO running, mA (conversion) | | 1.90 | 1.74 | 1.92 | 1.87 |
-| Supply current with PD asserted, uA (powerdown) | below 10 | 0.06 | 1.18 | | 0.05 |
+| gm-stage current per device, mA (conversion) | | 2.50 | 2.34 | 2.36 | 2.68 |
+| Worst trim code against the (6 + code)/10 law, % (conversion) | below 5, own check | 0.38 | 0.88 | 0.82 | 0.64 |
+| Supply current with PD asserted, uA (conversion) | below 10, own check | 0.06 | 1.18 | 5.90 | 0.04 |
 
 The LO-to-RF isolation and the noise figure are taken where the specification sets them.
 
 | Figure (bench) | Limit | Value |
 |----------------|-------|-------|
-| LO-to-RF isolation, worst of 30 mismatch samples at tt, dB (isolation) | at least 40 | ISOLATION |
-| SSB noise figure at slow_hot, estimate from .noise, dB (noise) | at most 15 (stretch 12) | NOISE |
+| LO-to-RF isolation, worst of 30 mismatch samples at tt, dB (isolation) | at least 40 | 54.9 |
+| SSB noise figure at slow_hot, estimate from .noise, dB (noise) | at most 15, stretch 12 | 11.1 |
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis. It adds the RF path's .noise at 77 GHz into the collectors of a held-on switch pair, 3 dB for the image, and the IF buffer's .noise at 100 MHz referred to the input through the conversion gain measured in the same run. The power-down current was taken with `signoff sim` at three corners and is bounded by a goal in every whole run.
+The noise figure is an estimate, because ngspice has no periodic noise analysis. It adds the RF path's .noise at 77 GHz into the collectors of a held-on switch pair (6.6 dB DSB at slow_hot), 3 dB for the image, and the IF buffer's .noise at 100 MHz referred to the input through the conversion gain measured in the same run. The feeds carry 42% of the IF buffer's noise power and the feedback resistors 38%.
 
-The behavioural model, the drawn and extracted core, the planted faults and the datasheet are not built yet. They stand in `signoff/pending` with every row that is not met, and `signoff run` prints that list.
+The phase margin and the transimpedance come from a block bench of the IF buffer with the quad, the transformer and the 0.5 pF load, whose bias lines are made by bench reference devices rather than the bias cell. Every loop is taken with the LO off and with one switch pair held on, and the worse is shown.
+
+No row of the specification holds the power-down current or the trim law, and signoff's goals bound only row figures. The conversion bench therefore fails at any corner where the supply current with PD asserted reaches 10 uA or a trim code misses its law by 5%, and `signoff/pending` records this under `powerdown_trim`. The bias cell's own bench (`make bias`) runs only by hand, because signoff runs no bench that no row uses.
+
+The behavioural model, the drawn and extracted core, the planted faults and the datasheet are not built yet. They stand in `signoff/pending` with every row that is not met, and `signoff run` prints that list. The verdict is therefore SIGNOFF OPEN.
 
 ## 4. Use
 
@@ -80,7 +87,7 @@ Two commands do all the set-up on a fresh machine (Python packages numpy, scipy 
 | `make tt`   | runs the conversion bench at tt and prints its figures |
 | `make test` | runs the pytest tests, then the whole `signoff run signoff/reimix.toml` |
 
-A whole run takes about RUNTIME of wall time on 8 cores. `doc/cpu_time.rst` gives the CPU time of each bench.
+A whole run takes about 24 minutes of wall time and 177 minutes of CPU time on 8 cores. `doc/cpu_time.rst` gives the CPU time of each bench.
 
 ## 5. Files
 
