@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/reimix.toml
 CORNERS := tt slow_hot slow_cold fast_cold
 
-.PHONY: setup tt test pytest signoff bias clean
+.PHONY: setup tt test pytest signoff bias lo-sweep clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -33,6 +33,8 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 signoff:
+	@echo "signoff/pending:"
+	@cat signoff/pending
 	signoff run $(CONFIG)
 
 # ---------------------------------------------------------------------------
@@ -42,6 +44,14 @@ bias: setup
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) bias --corner $$corner || exit 1; \
 	done
+
+# ---------------------------------------------------------------------------
+# Long sweeps, recorded in doc/lo_sweep.rst
+# ---------------------------------------------------------------------------
+lo-sweep: setup
+	status=0; for corner in tt slow_cold; do \
+	  signoff sim $(CONFIG) conversion --corner $$corner --at plo=-9,-6,-3,0 || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -11,9 +11,9 @@ reimix conversion gain at 77 GHz
 * ---------------------------------------------------------------------------
 * Open-circuit amplitudes of 100 ohm sources: A = sqrt(8 R P)
 .param frf=77e9  flo=76.9e9
-.param code=4  pd=0
+.param code=4  pd=0  plo=-3
 .param arf30={sqrt(0.8*10**(-30/10))}
-.param alo={sqrt(0.8*10**(-3/10))}
+.param alo={sqrt(0.8*10**(plo/10))}
 
 vcc      VCC    0      {vdd}
 vrf      rfs    0      dc 0 sin(0 {arf30} {frf})

@@ -90,6 +90,12 @@ xmoc   CMOUT PD    VEE   VEE  sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34
 xmom   dmi   pdb   VCC   VCC  sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p  ps=2.68u pd=2.68u
 xmod   dcm   pdb   VCC   VCC  sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p  ps=2.68u pd=2.68u
 
+* The outputs go to VEE too, and XP and XN follow through RF. Left floating
+* near 0.34 V they let the sense pairs pass 6 uA from the pulled-up mirror
+* gates at slow_cold, because VCM rises to VCC and turns the reference side on.
+xmof1  IFP   PD    VEE   VEE  sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p  ps=2.68u pd=2.68u
+xmof2  IFN   PD    VEE   VEE  sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p ad=0.34p  ps=2.68u pd=2.68u
+
 * ---------------------------------------------------------------------------
 * Estimated wire loads
 * ---------------------------------------------------------------------------

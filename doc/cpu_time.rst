@@ -5,9 +5,13 @@ Simulation time
 ------------
 
 The figures below come from one whole ``signoff run signoff/reimix.toml``
-of the schematic on an 8-core machine, with one ngspice thread a run and up
-to eight runs at once. The run took 23.8 minutes of wall time and 177
-minutes of CPU time, against the plan's 95 to 130 minutes. Each run's time
+of the schematic on an 8-core machine with no other load, with one ngspice
+thread a run and up to eight runs at once. That run was made before two
+power-down switches were added to the TIA, which leave the simulated
+circuit's size and the benches unchanged. It took 23.8 minutes of wall time
+and 177 minutes of CPU time, against the plan's 95 to 130 minutes. The run
+of the present revision shared the machine with ``make lo-sweep`` and took
+32.4 minutes of wall time and 195 minutes of CPU time. Each run's time
 is the span from its deck being written to its log's last line, which for a
 single-threaded run under at most eight at once is close to its CPU time.
 

@@ -32,9 +32,10 @@ README.
      - Bench ``conversion`` prints the quad current, VBQ, the feed VSD and
        the XP, XN and IF common modes over the window, each with its drift,
        and the spectrum code refuses a window whose IF common mode or envelope
-       still drifts. A make target that sweeps LO power from -9 to 0 dBm is
-       not built yet (``signoff/pending``, key ``lo_sweep``).
-     - all four corners
+       still drifts. ``make lo-sweep`` sweeps the LO from -9 to 0 dBm at tt
+       and slow_cold (``doc/lo_sweep.rst``), where the 0 dBm point at
+       slow_cold did not settle.
+     - all four corners, and the sweep at tt and slow_cold
    * - R2
      - The TIA line held the feeds' 2 mA and left 0.3 mA for the amplifier,
        too little for a 500 MHz IF.

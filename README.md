@@ -59,7 +59,7 @@ All figures below come from the schematic (transistors with estimated wire loads
 | Quad current with the LO running, mA (conversion) | | 1.90 | 1.74 | 1.92 | 1.87 |
 | gm-stage current per device, mA (conversion) | | 2.50 | 2.34 | 2.36 | 2.68 |
 | Worst trim code against the (6 + code)/10 law, % (conversion) | below 5, own check | 0.38 | 0.88 | 0.82 | 0.64 |
-| Supply current with PD asserted, uA (conversion) | below 10, own check | 0.06 | 1.18 | 5.90 | 0.04 |
+| Supply current with PD asserted, uA (conversion) | below 10, own check | 0.06 | 0.83 | 0.005 | 0.04 |
 
 The LO-to-RF isolation and the noise figure are taken where the specification sets them.
 
@@ -85,7 +85,9 @@ Two commands do all the set-up on a fresh machine (Python packages numpy, scipy 
 | Command     | What it does |
 |-------------|--------------|
 | `make tt`   | runs the conversion bench at tt and prints its figures |
-| `make test` | runs the pytest tests, then the whole `signoff run signoff/reimix.toml` |
+| `make test` | runs the pytest tests, prints `signoff/pending`, then runs the whole `signoff run signoff/reimix.toml` |
+
+Two longer runs are make targets of their own. `make lo-sweep` runs the conversion bench at LO powers of -9, -6, -3 and 0 dBm at tt and slow_cold, and its results are recorded in `doc/lo_sweep.rst`. `make bias` runs the bias cell's own bench at the four corners.
 
 A whole run takes about 24 minutes of wall time and 177 minutes of CPU time on 8 cores. `doc/cpu_time.rst` gives the CPU time of each bench.
 
