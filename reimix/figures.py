@@ -7,8 +7,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from reimix import spectrum
 
 # ---------------------------------------------------------------------------
@@ -54,14 +52,6 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def average(time, signal, start, stop):
-    """Time average over [start, stop] on the simulator's own steps."""
-    inside = (time >= start) & (time <= stop)
-    if time[0] > start or time[-1] < stop or inside.sum() < 2:
-        raise spectrum.MeasurementError("waveform is truncated before the window ends")
-    return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-
-
 def column(data, name):
     if name not in data:
         raise spectrum.MeasurementError(f"no waveform named {name}")
@@ -74,9 +64,9 @@ def common(data, positive, negative):
 
 def level(name, time, signal):
     """Mean over the window, and its change from the window 2 ns earlier."""
-    mean = average(time, signal, START, STOP)
+    mean = spectrum.mean(time, signal, START, STOP)
     emit(name, mean)
-    emit(f"{name}_drift", mean - average(time, signal, START - SHIFT, STOP - SHIFT))
+    emit(f"{name}_drift", mean - spectrum.mean(time, signal, START - SHIFT, STOP - SHIFT))
     return mean
 
 
@@ -157,7 +147,7 @@ def conversion():
 
     data = spectrum.read_waveforms(folder / "conversion30.txt")
     time = data["time"]
-    supply_current = average(time, -column(data, "i(vcc)"), START, STOP)
+    supply_current = spectrum.mean(time, -column(data, "i(vcc)"), START, STOP)
     emit("dc_power_mw", 1e3 * vdd * (supply_current + IREF))
 
     # bias with the LO running
@@ -184,7 +174,7 @@ def conversion():
 
     # supply current with PD asserted, LO running
     data = spectrum.read_waveforms(folder / "powerdown.txt")
-    pd_current = 1e6 * average(data["time"], -column(data, "i(vcc)"), 1e-9, 2e-9)
+    pd_current = 1e6 * spectrum.mean(data["time"], -column(data, "i(vcc)"), 1e-9, 2e-9)
     emit("pd_ua", pd_current)
 
     # The sign-off bounds only row figures, so these two fail the bench here.

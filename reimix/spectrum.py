@@ -233,6 +233,15 @@ def _mean(time, signal, start, stop):
     return (_fourier_integral(time, signal, 0.0, start, stop) / (stop - start)).real
 
 
+def mean(time, signal, start, stop):
+    """Time average of the signal over [start, stop]."""
+    time, signal = _waveform(time, signal)
+    start = _number(start, "start")
+    stop = _number(stop, "stop")
+    _covered(time, start, stop)
+    return float(_mean(time, signal, start, stop))
+
+
 def conversion_gain_db(time, v_if, v_rf, f_rf, f_lo, start, stop):
     """20 log10(|IF tone at f_rf - f_lo| / |RF tone at f_rf|) of a downconverter."""
     f_rf = _positive(f_rf, "f_rf")
