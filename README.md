@@ -59,7 +59,7 @@ All figures below come from the schematic (transistors with estimated wire loads
 | Quad current with the LO running, mA (conversion) | | 1.90 | 1.74 | 1.92 | 1.87 |
 | gm-stage current per device, mA (conversion) | | 2.50 | 2.34 | 2.36 | 2.68 |
 | Worst trim code against the (6 + code)/10 law, % (conversion) | below 5, own check | 0.38 | 0.88 | 0.82 | 0.64 |
-| Supply current with PD asserted, uA (conversion) | below 10, own check | 0.06 | 0.83 | 0.005 | 0.04 |
+| Supply current with PD asserted, uA (conversion) | below 10, own check | 0.06 | 0.83 | 0.004 | 0.04 |
 
 The LO-to-RF isolation and the noise figure are taken where the specification sets them.
 
