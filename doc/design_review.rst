@@ -42,8 +42,8 @@ README.
      - high
      - The amplifier has its own 2 x 1.5 mA and the loops 0.3 mA.
      - Bench ``tia_loop`` prints each loop's unity-gain frequency beside its
-       phase margin, and bench ``tia_zt`` prints the transimpedance at 100 and
-       500 MHz with the quad's output capacitance and the 0.5 pF load.
+       phase margin, and prints the transimpedance at 100 and 500 MHz
+       with the quad's output capacitance and the 0.5 pF load.
      - all four corners
    * - R3
      - No feed carrying 1 mA within 0.30 V is quieter than
