@@ -7,10 +7,17 @@
 * ---------------------------------------------------------------------------
 * Transconductors
 * ---------------------------------------------------------------------------
-* Nx = 4 keeps 2.5 mA near 0.6 mA per unit, where fT is about 230 GHz
-* and the model's own emitter resistance is 7 ohm.
-xq1    C1P RFP e1  VEE  npn13G2  Nx=4
-xq2    C1N RFN e2  VEE  npn13G2  Nx=4
+* Four Nx = 1 devices a side keep 2.5 mA near 0.6 mA per unit, where fT
+* is about 230 GHz. The drawn core uses the kit's fixed Nx = 1 cell, so the
+* schematic splits each side the same way and draws four area factors.
+xq1a   C1P RFP e1  VEE  npn13G2  Nx=1
+xq1b   C1P RFP e1  VEE  npn13G2  Nx=1
+xq1c   C1P RFP e1  VEE  npn13G2  Nx=1
+xq1d   C1P RFP e1  VEE  npn13G2  Nx=1
+xq2a   C1N RFN e2  VEE  npn13G2  Nx=1
+xq2b   C1N RFN e2  VEE  npn13G2  Nx=1
+xq2c   C1N RFN e2  VEE  npn13G2  Nx=1
+xq2d   C1N RFN e2  VEE  npn13G2  Nx=1
 
 * emitter degeneration, about 5 ohm
 xre1   e1  VEE VEE      rsil     w=4u     l=1.6u

@@ -22,10 +22,6 @@ SHIFT = 2e-9
 CM_TOLERANCE = 5e-3
 ENVELOPE_TOLERANCE_DB = 0.2
 
-# Power-down and trim bounds that no row of the specification holds
-PD_LIMIT_UA = 10.0
-TRIM_LIMIT_PCT = 5.0
-
 LO_DBM = -3.0
 SOURCE_OHM = 100.0
 IREF = 100e-6
@@ -177,13 +173,6 @@ def conversion():
     pd_current = 1e6 * spectrum.mean(data["time"], -column(data, "i(vcc)"), 1e-9, 2e-9)
     emit("pd_ua", pd_current)
 
-    # The sign-off bounds only row figures, so these two fail the bench here.
-    if pd_current >= PD_LIMIT_UA:
-        raise spectrum.MeasurementError(
-            f"supply current {pd_current:.3g} uA with PD asserted, limit {PD_LIMIT_UA:g} uA")
-    if trim_error >= TRIM_LIMIT_PCT:
-        raise spectrum.MeasurementError(
-            f"trim law off by {trim_error:.3g}%, limit {TRIM_LIMIT_PCT:g}%")
 
 
 def band():

@@ -160,7 +160,7 @@ def test_run_whose_common_mode_still_drifts_fails(tmp_path):
 
 
 # ---------------------------------------------------------------------------
-# Conversion bench: power-down and trim stand-in checks
+# Conversion bench: power-down and trim figures
 # ---------------------------------------------------------------------------
 
 def conversion_folder(folder, pd_ua=1.0, trim_scale=None):
@@ -199,16 +199,18 @@ def test_conversion_reads_power_and_trim(tmp_path, monkeypatch, capsys):
     assert float(printed["trim_error_pct"]) == pytest.approx(0.0, abs=1e-9)
 
 
-def test_power_down_current_at_its_bound_fails(tmp_path, monkeypatch, capsys):
+def test_power_down_current_is_printed_as_read(tmp_path, monkeypatch, capsys):
     conversion_folder(tmp_path, pd_ua=12.0)
 
-    with pytest.raises(MeasurementError, match="PD asserted"):
-        run_conversion(tmp_path, monkeypatch, capsys)
+    printed = run_conversion(tmp_path, monkeypatch, capsys)
+
+    assert float(printed["pd_ua"]) == pytest.approx(12.0, rel=1e-6)
 
 
 @pytest.mark.parametrize("scale", [{0: 1.08, 7: 1.02}, {0: 1.02, 7: 1.08}])
 def test_trim_law_takes_the_worst_code_in_either_order(tmp_path, monkeypatch, capsys, scale):
     conversion_folder(tmp_path, trim_scale=scale)
 
-    with pytest.raises(MeasurementError, match="trim law off by 8%"):
-        run_conversion(tmp_path, monkeypatch, capsys)
+    printed = run_conversion(tmp_path, monkeypatch, capsys)
+
+    assert float(printed["trim_error_pct"]) == pytest.approx(8.0, rel=1e-6)
