@@ -4,9 +4,10 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/reimix.toml
+CORE    := signoff/core.toml
 CORNERS := tt slow_hot slow_cold fast_cold
 
-.PHONY: setup tt test pytest signoff bias lo-sweep clean
+.PHONY: setup tt test pytest signoff bias lo-sweep crossings clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -21,13 +22,13 @@ setup:
 # ---------------------------------------------------------------------------
 # The mixer at tt
 # ---------------------------------------------------------------------------
-tt: setup
+tt: setup extract
 	signoff sim $(CONFIG) conversion --corner tt
 
 # ---------------------------------------------------------------------------
 # Tests
 # ---------------------------------------------------------------------------
-test: setup pytest signoff
+test: setup pytest extract signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
@@ -35,7 +36,10 @@ pytest:
 signoff:
 	@echo "signoff/pending:"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run $(CORE) || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 # ---------------------------------------------------------------------------
 # Block benches that no row runs
@@ -52,6 +56,23 @@ lo-sweep: setup
 	status=0; for corner in tt slow_cold; do \
 	  signoff sim $(CONFIG) conversion --corner $$corner --at plo=-9,-6,-3,0 || status=1; \
 	done; exit $$status
+
+# ---------------------------------------------------------------------------
+# Drawn core
+# ---------------------------------------------------------------------------
+.PHONY: layout layout-png extract
+
+layout:
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+layout-png: layout
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/png.py
+
+# Magic's netlist has one MOS a gate stripe; the mixer benches simulate it
+# with the parallel fingers merged back into multi-finger devices.
+extract: layout
+	signoff extract $(CORE)
+	$(PYTHON) layout/reduce.py build/extracted/core.spice build/extracted/core_reduced.spice
 
 clean:
 	rm -rf build

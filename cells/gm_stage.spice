@@ -39,11 +39,13 @@ xrb1   VBG RFP VEE      rppd     w=0.5u   l=3.6u
 xrb2   VBG RFN VEE      rppd     w=0.5u   l=3.6u
 
 * ---------------------------------------------------------------------------
-* Estimated wire loads
+* Dummies
 * ---------------------------------------------------------------------------
-xcw1   RFP VEE          cparasitic  c=5f
-xcw2   RFN VEE          cparasitic  c=5f
-xcw3   C1P VEE          cparasitic  c=6f
-xcw4   C1N VEE          cparasitic  c=6f
+* One at each end of both drawn rows, every terminal on VEE so that LVS
+* drops them; they keep the end devices' surroundings like the inner ones.
+xqd1   VEE VEE VEE  VEE  npn13G2  Nx=1
+xqd2   VEE VEE VEE  VEE  npn13G2  Nx=1
+xqd3   VEE VEE VEE  VEE  npn13G2  Nx=1
+xqd4   VEE VEE VEE  VEE  npn13G2  Nx=1
 
 .ends gm_stage

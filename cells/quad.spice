@@ -21,13 +21,13 @@ xrbq1  VBQ LOP VEE      rppd     w=0.5u   l=2.3u
 xrbq2  VBQ LON VEE      rppd     w=0.5u   l=2.3u
 
 * ---------------------------------------------------------------------------
-* Estimated wire loads
+* Dummies
 * ---------------------------------------------------------------------------
-xcw1   LOP VEE          cparasitic  c=8f
-xcw2   LON VEE          cparasitic  c=8f
-xcw3   S1  VEE          cparasitic  c=5f
-xcw4   S2  VEE          cparasitic  c=5f
-xcw5   XP  VEE          cparasitic  c=10f
-xcw6   XN  VEE          cparasitic  c=10f
+* One at each end of both drawn rows, every terminal on VEE so that LVS
+* drops them
+xqd1   VEE VEE VEE  VEE  npn13G2  Nx=1
+xqd2   VEE VEE VEE  VEE  npn13G2  Nx=1
+xqd3   VEE VEE VEE  VEE  npn13G2  Nx=1
+xqd4   VEE VEE VEE  VEE  npn13G2  Nx=1
 
 .ends quad
