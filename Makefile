@@ -74,5 +74,18 @@ extract: layout
 	signoff extract $(CORE)
 	$(PYTHON) layout/reduce.py build/extracted/core.spice build/extracted/core_reduced.spice
 
+# ---------------------------------------------------------------------------
+# Crossed corners, recorded in doc/crossings.rst
+# ---------------------------------------------------------------------------
+CROSSINGS := fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives,slow_hbt_fast_mos,fast_hbt_slow_mos,slow_cold
+
+crossings: setup extract
+	status=0; \
+	signoff sim benches/crossings.toml tia_loop bias xfmr conversion --corner $(CROSSINGS) \
+	  --out build/signoff/crossings || status=1; \
+	signoff sim benches/crossings_core.toml core_gm --corner $(CROSSINGS) \
+	  --out build/signoff/crossings_core || status=1; \
+	exit $$status
+
 clean:
 	rm -rf build

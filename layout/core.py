@@ -196,22 +196,28 @@ DRAW = {"nmos": mos, "pmos": mos, "rppd": resistor, "rsil": resistor, "npn": npn
 # the channel above its row.
 BIAS_ROWS = [
     ("caps", None, [
-        ("xccm", "cmim", {"w": "26u", "l": "26u"}, 0, {"top": "VCM", "bottom": "VCC"}),
+        ("xccm", "cmim", {"w": "12u", "l": "12u"}, 0, {"top": "VCM", "bottom": "VCC"}),
         ("xcrb", "cmim", {"w": "20u", "l": "20u"}, 34, {"top": "VBG", "bottom": "base"}),
         ("xcbg", "cmim", {"w": "26u", "l": "26u"}, 62, {"top": "VBG", "bottom": "VEE"}),
     ]),
     ("mirror", "ptap", [
-        ("xmn0", "nmos", {"w": "32u", "l": "4u", "ng": "8"}, 1, {"d": "IREF", "g": "IREF", "s": "VEE"}),
-        ("xmn1", "nmos", {"w": "32u", "l": "4u", "ng": "8"}, 39, {"d": "VBP", "g": "IREF", "s": "VEE"}),
+        ("xmn0", "nmos", {"w": "32u", "l": "2u", "ng": "8"}, 1, {"d": "sink0", "g": "IREF", "s": "VEE"}),
+        ("xsn0", "nmos", {"w": "8u", "l": "0.13u", "ng": "2"}, 23, {"d": "IREF", "g": "VCC", "s": "sink0"}),
+        ("xmn1", "nmos", {"w": "32u", "l": "2u", "ng": "8"}, 27, {"d": "sink1", "g": "IREF", "s": "VEE"}),
+        ("xsn1", "nmos", {"w": "8u", "l": "0.13u", "ng": "2"}, 49, {"d": "VBP", "g": "pd_bar", "s": "sink1"}),
+        ("xmn3", "nmos", {"w": "16u", "l": "2u", "ng": "4"}, 53, {"d": "sink3", "g": "IREF", "s": "VEE"}),
+        ("xsn3", "nmos", {"w": "4u", "l": "0.13u", "ng": "1"}, 65.5, {"d": "vbn_gate", "g": "pd_bar", "s": "sink3"}),
+        ("xmn5", "nmos", {"w": "4u", "l": "2u", "ng": "1"}, 69, {"d": "kick_sense", "g": "IREF", "s": "VEE"}),
     ]),
     ("sinks", "ptap", [
-        ("xmn2", "nmos", {"w": "20u", "l": "4u", "ng": "5"}, 1, {"d": "replica_gate", "g": "IREF", "s": "VEE"}),
-        ("xmn3", "nmos", {"w": "16u", "l": "4u", "ng": "4"}, 26, {"d": "vbn_gate", "g": "IREF", "s": "VEE"}),
-        ("xmn4", "nmos", {"w": "16u", "l": "4u", "ng": "4"}, 47, {"d": "vbp_cascode", "g": "IREF", "s": "VEE"}),
+        ("xmn2", "nmos", {"w": "80u", "l": "2u", "ng": "20"}, 1, {"d": "sink2", "g": "IREF", "s": "VEE"}),
+        ("xsn2", "nmos", {"w": "20u", "l": "0.13u", "ng": "4"}, 51.5, {"d": "replica_gate", "g": "pd_bar", "s": "sink2"}),
+        ("xmn4", "nmos", {"w": "16u", "l": "2u", "ng": "4"}, 56.5, {"d": "sink4", "g": "IREF", "s": "VEE"}),
+        ("xsn4", "nmos", {"w": "4u", "l": "0.13u", "ng": "1"}, 69, {"d": "vbp_cascode", "g": "pd_bar", "s": "sink4"}),
+        ("xks", "nmos", {"w": "20u", "l": "0.13u", "ng": "4"}, 72.5, {"d": "kick_drain", "g": "pd_bar", "s": "VEE"}),
     ]),
     ("switches", "ptap", [
         ("xmnd", "nmos", {"w": "4u", "l": "0.5u", "ng": "2"}, 1, {"d": "VBN", "g": "VBN", "s": "VEE"}),
-        ("xsref", "nmos", {"w": "4u", "l": "0.13u", "ng": "1"}, 6, {"d": "IREF", "g": "PD", "s": "VEE"}),
         ("xsbg", "nmos", {"w": "2u", "l": "0.13u", "ng": "1"}, 10, {"d": "VBG", "g": "PD", "s": "VEE"}),
         ("xsbn", "nmos", {"w": "1u", "l": "0.13u", "ng": "1"}, 14, {"d": "VBN", "g": "PD", "s": "VEE"}),
         ("xpin", "nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}, 18, {"d": "pd_bar", "g": "PD", "s": "VEE"}),
@@ -231,13 +237,17 @@ BIAS_ROWS = [
     ("load", "ptap", [
         ("xrcm", "rppd", {"w": "1u", "l": "21.8u"}, 1, {"a": "VCC", "b": "VCM"}),
     ]),
+    ("master", "ntap", [
+        ("xmpr_a", "pmos", {"w": "168u", "l": "2u", "ng": "16"}, 1, {"d": "replica_gate", "g": "replica_gate", "s": "source_master"}),
+        ("xmpr_b", "pmos", {"w": "168u", "l": "2u", "ng": "16"}, 42, {"d": "replica_gate", "g": "replica_gate", "s": "source_master"}),
+    ]),
     ("base_a", "ntap", [
         ("xmpb_a", "pmos", {"w": "240u", "l": "2u", "ng": "24"}, 1, {"d": "VBG", "g": "replica_gate", "s": "source_base"}),
-        ("xmpr", "pmos", {"w": "84u", "l": "2u", "ng": "8"}, 61, {"d": "replica_gate", "g": "replica_gate", "s": "source_master"}),
+        ("xmpt0", "pmos", {"w": "80u", "l": "2u", "ng": "8"}, 61, {"d": "VBG", "g": "replica_gate", "s": "source0"}),
     ]),
     ("base_b", "ntap", [
         ("xmpb_b", "pmos", {"w": "240u", "l": "2u", "ng": "24"}, 1, {"d": "VBG", "g": "replica_gate", "s": "source_base"}),
-        ("xmpt0", "pmos", {"w": "80u", "l": "2u", "ng": "8"}, 61, {"d": "VBG", "g": "replica_gate", "s": "source0"}),
+        ("xkc", "pmos", {"w": "21u", "l": "2u", "ng": "2"}, 61, {"d": "kick_sense", "g": "replica_gate", "s": "VCC"}),
     ]),
     ("trim", "ntap", [
         ("xmpt2_a", "pmos", {"w": "160u", "l": "2u", "ng": "16"}, 1, {"d": "VBG", "g": "replica_gate", "s": "source2"}),
@@ -245,11 +255,12 @@ BIAS_ROWS = [
     ]),
     ("switch", "ntap", [
         ("xmpt1", "pmos", {"w": "160u", "l": "2u", "ng": "16"}, 1, {"d": "VBG", "g": "replica_gate", "s": "source1"}),
-        ("xsw", "pmos", {"w": "20u", "l": "0.13u", "ng": "2"}, 42, {"d": "source_master", "g": "VEE", "s": "VCC"}),
-        ("xswb", "pmos", {"w": "120u", "l": "0.13u", "ng": "12"}, 47, {"d": "source_base", "g": "VEE", "s": "VCC"}),
-        ("xsw0", "pmos", {"w": "20u", "l": "0.13u", "ng": "2"}, 57, {"d": "source0", "g": "trim0_bar", "s": "VCC"}),
+        ("xsw", "pmos", {"w": "80u", "l": "0.13u", "ng": "8"}, 42, {"d": "source_master", "g": "VEE", "s": "VCC"}),
+        ("xswb", "pmos", {"w": "120u", "l": "0.13u", "ng": "12"}, 49, {"d": "source_base", "g": "VEE", "s": "VCC"}),
+        ("xsw0", "pmos", {"w": "20u", "l": "0.13u", "ng": "2"}, 58, {"d": "source0", "g": "trim0_bar", "s": "VCC"}),
         ("xsw1", "pmos", {"w": "40u", "l": "0.13u", "ng": "4"}, 62, {"d": "source1", "g": "trim1_bar", "s": "VCC"}),
-        ("xsw2", "pmos", {"w": "80u", "l": "0.13u", "ng": "8"}, 68, {"d": "source2", "g": "trim2_bar", "s": "VCC"}),
+        ("xsw2", "pmos", {"w": "80u", "l": "0.13u", "ng": "8"}, 67, {"d": "source2", "g": "trim2_bar", "s": "VCC"}),
+        ("xk", "pmos", {"w": "40u", "l": "0.13u", "ng": "4"}, 74, {"d": "kick_drain", "g": "kick_sense", "s": "replica_gate"}),
     ]),
     ("small", "ntap", [
         ("xmp0", "pmos", {"w": "4u", "l": "0.5u", "ng": "1"}, 1, {"d": "vbn_gate", "g": "vbn_gate", "s": "VCC"}),
@@ -270,11 +281,12 @@ BIAS_ROWS = [
 # Nets that leave the rows: a Metal4 trunk each, left to right from TRUNK_X
 TRUNKS = ["VCC", "VEE", "VBG", "IREF", "PD", "TRIM0", "TRIM1", "TRIM2", "VBP", "VBN", "VCM", "VBQ",
           "replica_gate", "vbn_gate", "pd_bar", "trim0_bar", "trim1_bar", "trim2_bar",
-          "source_master", "source_base", "source0", "source1", "source2", "base", "vbp_cascode"]
+          "source_master", "source_base", "source0", "source1", "source2", "base", "vbp_cascode",
+          "kick_sense", "kick_drain"]
 BOTTOM_PORTS = ["IREF", "PD", "TRIM0", "TRIM1", "TRIM2", "VCC", "VEE"]
 RIGHT_PORTS = ["VBP", "VBN", "VCM", "VBQ"]
 WIDE = {"VCC": 0.8, "VEE": 0.8, "VBG": 0.6}
-TRUNK_X = 96.0
+TRUNK_X = 94.0
 trunk_x, position = {}, TRUNK_X
 for net in TRUNKS:
     trunk_x[net] = position + WIDE.get(net, 0.4) / 2

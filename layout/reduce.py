@@ -4,7 +4,7 @@
 """Merge the extracted core's MOS fingers back into multi-finger devices.
 
 Magic extracts every gate stripe of a drawn MOS as a device of its own, so
-the core's 37 MOS become over 200 PSP instances and a transient of the mixer
+the core's 43 MOS become over 260 PSP instances and a transient of the mixer
 runs about five times slower than the schematic. Fingers that share their
 gate, bulk and length and join the same two nets are one device with ng
 fingers. npn13G2 are kept one by one, because each draws its own area
