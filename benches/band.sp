@@ -7,18 +7,45 @@ reimix conversion gain across the RF band
 .include benches/sources.spice
 
 * ---------------------------------------------------------------------------
+* Schedule
+* ---------------------------------------------------------------------------
+* One transient steps RF and LO together at t1, t2 and t3. The first window
+* is 5 to 15 ns, and each later one starts tsettle after its step, when the
+* IF envelope is within 0.01 dB of its final value. The last window ends the
+* run at 54 ns. reimix/figures.py holds the same schedule.
+.param tsettle=3n  twindow=10n
+.param t1=15n
+.param t2={t1+tsettle+twindow}
+.param t3={t2+tsettle+twindow}
+
+* ---------------------------------------------------------------------------
 * Stimulus
 * ---------------------------------------------------------------------------
 * Open-circuit amplitudes of 100 ohm sources: A = sqrt(8 R P)
-.param frf=77e9  flo=76.9e9
 .param arf30={sqrt(0.8*10**(-30/10))}
 .param alo={sqrt(0.8*10**(-3/10))}
 
+* RF, and the LO 100 MHz below it
+.param frf0=76e9   frf1=77e9   frf2=79e9   frf3=81e9
+.param flo0={frf0-100e6}  flo1={frf1-100e6}  flo2={frf2-100e6}  flo3={frf3-100e6}
+
+* Phase in cycles at each step, so that neither source jumps
+.param crf1={frf0*t1}
+.param crf2={crf1+frf1*(t2-t1)}
+.param crf3={crf2+frf2*(t3-t2)}
+.param clo1={flo0*t1}
+.param clo2={clo1+flo1*(t2-t1)}
+.param clo3={clo2+flo2*(t3-t2)}
+
 vcc      VCC    0      {vdd}
-vrf      rfs    0      dc 0 sin(0 {arf30} {frf})
+brf      rfs    0      v = arf30 * sin(2*pi*(time < t1 ? frf0*time :
++                          (time < t2 ? crf1 + frf1*(time-t1) :
++                          (time < t3 ? crf2 + frf2*(time-t2) : crf3 + frf3*(time-t3)))))
 rrf      rfs    rfi    100
 xbrf     rfi    RFP    RFN    balun
-vlo      los    0      dc 0 sin(0 {alo} {flo})
+blo      los    0      v = alo * sin(2*pi*(time < t1 ? flo0*time :
++                          (time < t2 ? clo1 + flo1*(time-t1) :
++                          (time < t3 ? clo2 + flo2*(time-t2) : clo3 + flo3*(time-t3)))))
 rlo      los    loi    100
 xblo     loi    LOP    LON    balun
 xctl     IREF   PD     TRIM0  TRIM1  TRIM2  controls  code=4 pd=0
@@ -35,16 +62,7 @@ cload    IFP    IFN    0.5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-
-* LO 100 MHz below each RF
-foreach rf 76 77 79 81
-  reset
-  let frf = $rf*1e9
-  let flo = frf - 100e6
-  alter @vrf[sin] = [ 0 28.284e-3 $&frf ]
-  alter @vlo[sin] = [ 0 0.63317 $&flo ]
-  tran 0.25p 15n 0 0.25p
-  wrdata band{$rf}.txt v(ifp) v(ifn) v(rfp) v(rfn)
-end
+tran 0.35p 54n 0 0.35p
+wrdata band.txt v(ifp) v(ifn) v(rfp) v(rfn)
 .endc
 .end

@@ -13,10 +13,15 @@ reimix conversion gain at 77 GHz
 .param frf=77e9  flo=76.9e9
 .param code=4  pd=0  plo=-3
 .param arf30={sqrt(0.8*10**(-30/10))}
+.param arf40={sqrt(0.8*10**(-40/10))}
 .param alo={sqrt(0.8*10**(plo/10))}
 
+* RF steps down to -40 dBm at t40, on a whole RF period. The windows in
+* reimix/figures.py follow this step.
+.param t40=15n
+
 vcc      VCC    0      {vdd}
-vrf      rfs    0      dc 0 sin(0 {arf30} {frf})
+brf      rfs    0      v = (time < t40 ? arf30 : arf40) * sin(2*pi*frf*time)
 rrf      rfs    rfi    100
 xbrf     rfi    RFP    RFN    balun
 vlo      los    0      dc 0 sin(0 {alo} {flo})
@@ -32,22 +37,18 @@ cload    IFP    IFN    0.5p
 
 .save v(ifp) v(ifn) v(rfp) v(rfn) i(vcc) v(xdut.xp) v(xdut.xn) v(xdut.vbq)
 + i(l.xdut.xxfmr.l2a) i(l.xdut.xxfmr.l2b) i(l.xdut.xxfmr.l1a) i(l.xdut.xxfmr.l1b)
++ @n.xdut.xtia.xcore.xmfp.nsg13_lv_pmos[ids] @n.xdut.xtia.xcore.xmfn.nsg13_lv_pmos[ids]
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* -30 dBm, the rated level
-tran 0.25p 15n 0 0.25p
+* -30 dBm, the rated level, then -40 dBm to show it is not compressed
+tran 0.35p 28n 0 0.35p
 let quad_ma = 1e3*(i(l.xdut.xxfmr.l2a) - i(l.xdut.xxfmr.l2b))
-wrdata conversion30.txt v(ifp) v(ifn) v(rfp) v(rfn) i(vcc) v(xdut.xp) v(xdut.xn) v(xdut.vbq) quad_ma
-
-* -40 dBm, to show the -30 dBm gain is not compressed
-reset
-alter @vrf[sin] = [ 0 8.9443e-3 77e9 ]
-tran 0.25p 15n 0 0.25p
-wrdata conversion40.txt v(ifp) v(ifn) v(rfp) v(rfn)
+let feed_ma = 1e3*(@n.xdut.xtia.xcore.xmfp.nsg13_lv_pmos[ids] + @n.xdut.xtia.xcore.xmfn.nsg13_lv_pmos[ids])
+wrdata conversion.txt v(ifp) v(ifn) v(rfp) v(rfn) i(vcc) v(xdut.xp) v(xdut.xn) v(xdut.vbq) quad_ma feed_ma
 
 * ---------------------------------------------------------------------------
 * Trim law and power-down
@@ -64,7 +65,7 @@ end
 alterparam code = 4
 alterparam pd = 1
 reset
-tran 0.25p 2n 0 0.25p
+tran 0.35p 2n 0 0.35p
 wrdata powerdown.txt i(vcc)
 .endc
 .end

@@ -7,18 +7,30 @@ reimix conversion gain across the IF band
 .include benches/sources.spice
 
 * ---------------------------------------------------------------------------
+* Schedule
+* ---------------------------------------------------------------------------
+* The LO steps from 76.9 to 76.5 GHz at t1. The 100 MHz window is 5 to 15 ns,
+* and the 500 MHz window, one 2 ns period, starts 3 ns after the step and
+* ends the run. reimix/figures.py holds the same schedule.
+.param t1=15n
+
+* ---------------------------------------------------------------------------
 * Stimulus
 * ---------------------------------------------------------------------------
 * Open-circuit amplitudes of 100 ohm sources: A = sqrt(8 R P)
-.param frf=77e9  flo=76.9e9
+.param frf=77e9
 .param arf30={sqrt(0.8*10**(-30/10))}
 .param alo={sqrt(0.8*10**(-3/10))}
+
+* LO phase in cycles at the step, so that the source does not jump
+.param flo0={frf-100e6}  flo1={frf-500e6}
+.param clo1={flo0*t1}
 
 vcc      VCC    0      {vdd}
 vrf      rfs    0      dc 0 sin(0 {arf30} {frf})
 rrf      rfs    rfi    100
 xbrf     rfi    RFP    RFN    balun
-vlo      los    0      dc 0 sin(0 {alo} {flo})
+blo      los    0      v = alo * sin(2*pi*(time < t1 ? flo0*time : clo1 + flo1*(time-t1)))
 rlo      los    loi    100
 xblo     loi    LOP    LON    balun
 xctl     IREF   PD     TRIM0  TRIM1  TRIM2  controls  code=4 pd=0
@@ -35,14 +47,7 @@ cload    IFP    IFN    0.5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-
-* RF fixed at 77 GHz, LO moved
-foreach ifmhz 100 500
-  reset
-  let flo = 77e9 - $ifmhz*1e6
-  alter @vlo[sin] = [ 0 0.63317 $&flo ]
-  tran 0.25p 15n 0 0.25p
-  wrdata ifband{$ifmhz}.txt v(ifp) v(ifn) v(rfp) v(rfn)
-end
+tran 0.35p 20n 0 0.35p
+wrdata ifband.txt v(ifp) v(ifn) v(rfp) v(rfn)
 .endc
 .end

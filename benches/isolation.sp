@@ -29,13 +29,16 @@ xctl     IREF   PD     TRIM0  TRIM1  TRIM2  controls  code=4 pd=0
 xdut     RFP RFN LOP LON IFP IFN IREF PD TRIM0 TRIM1 TRIM2 VCC 0  reimix
 cload    IFP    IFN    0.5p
 
-.save v(rfi) v(ifp) v(ifn)
+.save v(rfi)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 0.25p 15n 0 0.25p
+
+* The window is 77 LO periods from 5 ns, when the leakage is within 0.2 dB
+* of its value at 11 ns, and the drift check takes the 77 periods before it.
+tran 0.35p 6.002n 0 0.35p
 wrdata isolation.txt v(rfi)
 .endc
 .end

@@ -56,7 +56,7 @@ destroy all
 * conversion gain from a fresh operating point, to refer the IF noise
 reset
 save v(ifp) v(ifn) v(rfp) v(rfn)
-tran 0.25p 15n 0 0.25p
+tran 0.35p 15n 0 0.35p
 wrdata noise_conversion.txt v(ifp) v(ifn) v(rfp) v(rfn)
 .endc
 .end

@@ -7,20 +7,48 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from reimix import spectrum
 
 # ---------------------------------------------------------------------------
-# Measurement window
+# Measurement windows
 # ---------------------------------------------------------------------------
-# Every transient runs 15 ns. The last 10 ns hold one whole IF period at
-# 100 MHz and whole periods of every RF and LO tone on the 100 MHz grid.
+# The first window of every mixer transient is 5 to 15 ns, one whole IF period
+# at 100 MHz and whole periods of every RF and LO tone on the 100 MHz grid.
 START = 5e-9
 STOP = 15e-9
+IF_PERIOD = 10e-9
 
-# The drift check compares the window with one 2 ns earlier.
+# The drift check compares each window with one 2 ns earlier.
 SHIFT = 2e-9
 CM_TOLERANCE = 5e-3
 ENVELOPE_TOLERANCE_DB = 0.2
+
+# Stepped benches change their tones at the end of each window and start the
+# next window this long after. The window 2 ns earlier must also follow the step.
+STEP_SETTLE = 3e-9
+
+# The RF tone must carry this share of the RF pins' AC power in a window, so
+# that a window that straddles a step is refused.
+RF_SHARE = 0.9
+
+# Isolation is read in whole LO periods once the bias has settled.
+LO_PERIOD = 1 / 76.9e9
+ISOLATION_START = 5e-9
+ISOLATION_PERIODS = 77
+ISOLATION_TOLERANCE_DB = 0.2
+
+# Common-mode step into each of XP and XN, as cmstep.sp drives it. Recovery
+# is judged on means over 10 LO periods against the final levels, which are
+# means over 77.
+CMSTEP_TIME = 10e-9
+CMSTEP_STOP = 18e-9
+CMSTEP_CURRENT = 100e-6
+CMSTEP_BLOCK = 10 * LO_PERIOD
+CMSTEP_LEVEL = 77 * LO_PERIOD
+CMSTEP_CM_BAND = 2e-3
+CMSTEP_SINK_BAND = 0.1
 
 LO_DBM = -3.0
 SOURCE_OHM = 100.0
@@ -113,20 +141,64 @@ def share(devices, names):
 
 
 # ---------------------------------------------------------------------------
-# Conversion gain of one run
+# Conversion gain of one window
 # ---------------------------------------------------------------------------
-def gain(path, f_rf, f_lo):
-    """Conversion gain of one run, refused while its IF still drifts."""
-    data = spectrum.read_waveforms(path)
-    time = data["time"]
+def stepped_windows(lengths):
+    """The first window, then one of each length STEP_SETTLE after the last ends."""
+    if STEP_SETTLE < SHIFT:
+        raise spectrum.MeasurementError(
+            f"a window {STEP_SETTLE:.3g} s after a step would be compared with one "
+            f"{SHIFT:.3g} s earlier, across the step")
+    windows = [(START, STOP)]
+    for length in lengths:
+        start = windows[-1][1] + STEP_SETTLE
+        windows.append((start, start + length))
+    return windows
+
+
+def window_gain(data, f_rf, f_lo, start, stop):
+    """Conversion gain over [start, stop], refused while the IF still drifts."""
+    time = column(data, "time")
     v_if = spectrum.differential(data, "v(ifp)", "v(ifn)")
     v_rf = spectrum.differential(data, "v(rfp)", "v(rfn)")
     f_if = f_rf - f_lo
     spectrum.assert_settled(time, common(data, "v(ifp)", "v(ifn)"), f_if,
-                            START, STOP, SHIFT, CM_TOLERANCE, math.inf)
-    spectrum.assert_settled(time, v_if, f_if, START, STOP, SHIFT,
+                            start, stop, SHIFT, CM_TOLERANCE, math.inf)
+    spectrum.assert_settled(time, v_if, f_if, start, stop, SHIFT,
                             math.inf, ENVELOPE_TOLERANCE_DB)
-    return spectrum.conversion_gain_db(time, v_if, v_rf, f_rf, f_lo, START, STOP)
+
+    rf_share = spectrum.tone_share(time, v_rf, f_rf, start, stop)
+    if rf_share < RF_SHARE:
+        raise spectrum.MeasurementError(
+            f"the RF tone at {f_rf:.9g} Hz carries {100 * rf_share:.3g}% of the RF "
+            f"power in [{start:.6g}, {stop:.6g}] s, below {100 * RF_SHARE:.3g}%")
+    return spectrum.conversion_gain_db(time, v_if, v_rf, f_rf, f_lo, start, stop)
+
+
+# ---------------------------------------------------------------------------
+# Recovery from a step
+# ---------------------------------------------------------------------------
+def block_means(time, signal, start, stop, block):
+    """Start times and means of the whole blocks from start to stop."""
+    count = int(round((stop - start) / block, 6))
+    if count < 2:
+        raise spectrum.MeasurementError(
+            f"[{start:.6g}, {stop:.6g}] s holds fewer than two blocks of {block:.3g} s")
+    starts = start + block * np.arange(count)
+    means = np.array([spectrum.mean(time, signal, first, first + block) for first in starts])
+    return starts, means
+
+
+def recovery_time(starts, means, block, target, band):
+    """Time from the first block until every later block mean is within band of target."""
+    outside = np.flatnonzero(np.abs(means - target) > band)
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == means.size - 1:
+        raise spectrum.MeasurementError(
+            f"not recovered: the last block is {means[-1] - target:.3g} from "
+            f"{target:.6g}, outside the band of {band:.3g}")
+    return starts[outside[-1]] + block - starts[0]
 
 
 # ---------------------------------------------------------------------------
@@ -135,19 +207,23 @@ def gain(path, f_rf, f_lo):
 def conversion():
     folder = run_folder()
     vdd = supply()
-    gain30 = gain(folder / "conversion30.txt", 77e9, 76.9e9)
-    gain40 = gain(folder / "conversion40.txt", 77e9, 76.9e9)
+
+    # -30 dBm, then -40 dBm after the RF source steps down
+    data = spectrum.read_waveforms(folder / "conversion.txt")
+    rated, low = stepped_windows([IF_PERIOD])
+    gain30 = window_gain(data, 77e9, 76.9e9, *rated)
+    gain40 = window_gain(data, 77e9, 76.9e9, *low)
     emit("gain_db", gain30)
     emit("gain40_db", gain40)
     emit("compression_db", abs(gain30 - gain40))
 
-    data = spectrum.read_waveforms(folder / "conversion30.txt")
     time = data["time"]
     supply_current = spectrum.mean(time, -column(data, "i(vcc)"), START, STOP)
     emit("dc_power_mw", 1e3 * vdd * (supply_current + IREF))
 
     # bias with the LO running
     level("quad_ma", time, column(data, "quad_ma"))
+    level("feed_ma", time, column(data, "feed_ma"))
     level("vbq_v", time, column(data, "v(xdut.vbq)"))
     x_cm = level("x_cm_v", time, common(data, "v(xdut.xp)", "v(xdut.xn)"))
     level("if_cm_v", time, common(data, "v(ifp)", "v(ifn)"))
@@ -174,35 +250,78 @@ def conversion():
     emit("pd_ua", pd_current)
 
 
+BAND_GHZ = (76, 77, 79, 81)
+
 
 def band():
-    folder = run_folder()
+    data = spectrum.read_waveforms(run_folder() / "band.txt")
+    windows = stepped_windows([IF_PERIOD] * (len(BAND_GHZ) - 1))
     gains = {}
-    for rf_ghz in (76, 77, 79, 81):
+    for rf_ghz, (start, stop) in zip(BAND_GHZ, windows):
         f_rf = rf_ghz * 1e9
-        gains[rf_ghz] = gain(folder / f"band{rf_ghz}.txt", f_rf, f_rf - 100e6)
+        gains[rf_ghz] = window_gain(data, f_rf, f_rf - 100e6, start, stop)
         emit(f"gain{rf_ghz}_db", gains[rf_ghz])
     emit("flatness_db", spectrum.flatness_db(gains[77], [gains[76], gains[79], gains[81]]))
 
 
 def ifband():
-    folder = run_folder()
+    data = spectrum.read_waveforms(run_folder() / "ifband.txt")
+
+    # one 500 MHz period after the LO step
+    windows = stepped_windows([1 / 500e6])
     gains = {}
-    for if_mhz in (100, 500):
-        gains[if_mhz] = gain(folder / f"ifband{if_mhz}.txt", 77e9, 77e9 - if_mhz * 1e6)
+    for if_mhz, (start, stop) in zip((100, 500), windows):
+        gains[if_mhz] = window_gain(data, 77e9, 77e9 - if_mhz * 1e6, start, stop)
         emit(f"gain{if_mhz}_db", gains[if_mhz])
     emit("flatness_db", spectrum.flatness_db(gains[100], [gains[500]]))
 
 
 def isolation():
     data = spectrum.read_waveforms(run_folder() / "isolation.txt")
-    f_lo = 76.9e9
-    time = data["time"]
+    time = column(data, "time")
     termination = column(data, "v(rfi)")
-    spectrum.assert_settled(time, termination, f_lo, START, STOP, SHIFT,
-                            CM_TOLERANCE, 1.0)
-    amplitude = abs(spectrum.tone(time, termination, f_lo, START, STOP))
+    f_lo = 1 / LO_PERIOD
+    window = ISOLATION_PERIODS * LO_PERIOD
+    start, stop = ISOLATION_START, ISOLATION_START + window
+    spectrum.assert_settled(time, termination, f_lo, start, stop, window,
+                            CM_TOLERANCE, ISOLATION_TOLERANCE_DB)
+    amplitude = abs(spectrum.tone(time, termination, f_lo, start, stop))
     emit("lo_rf_db", spectrum.isolation_db(LO_DBM, amplitude, SOURCE_OHM))
+
+
+def cmstep():
+    data = spectrum.read_waveforms(run_folder() / "cmstep.txt")
+    time = column(data, "time")
+    x_cm = common(data, "v(xdut.xp)", "v(xdut.xn)")
+
+    # current that the quad sinks beyond the feeds, which should grow by the step
+    sink = 1e-3 * (column(data, "quad_ma") - column(data, "feed_ma"))
+    step = 2 * CMSTEP_CURRENT
+
+    def settled_level(end, when):
+        x_level = spectrum.mean(time, x_cm, end - CMSTEP_LEVEL, end)
+        drift = x_level - spectrum.mean(time, x_cm, end - 2 * CMSTEP_LEVEL, end - CMSTEP_LEVEL)
+        if abs(drift) > CMSTEP_CM_BAND / 4:
+            raise spectrum.MeasurementError(
+                f"XP and XN common mode not settled {when}: it moves by "
+                f"{1e3 * drift:.3g} mV in {1e9 * CMSTEP_LEVEL:.3g} ns")
+        return x_level, spectrum.mean(time, sink, end - CMSTEP_LEVEL, end)
+
+    x_before, sink_before = settled_level(CMSTEP_TIME, "before the step")
+    x_after, sink_after = settled_level(CMSTEP_STOP, "by the end of the run")
+
+    # time to settle within the bands of the final levels
+    starts, x_means = block_means(time, x_cm, CMSTEP_TIME, CMSTEP_STOP, CMSTEP_BLOCK)
+    _, sink_means = block_means(time, sink, CMSTEP_TIME, CMSTEP_STOP, CMSTEP_BLOCK)
+    x_recovery = recovery_time(starts, x_means, CMSTEP_BLOCK, x_after, CMSTEP_CM_BAND)
+    sink_recovery = recovery_time(starts, sink_means, CMSTEP_BLOCK, sink_after,
+                                  CMSTEP_SINK_BAND * step)
+
+    emit("x_cm_v", x_before)
+    emit("x_cm_peak_mv", 1e3 * np.max(np.abs(x_means - x_before)))
+    emit("x_cm_error_mv", 1e3 * abs(x_after - x_before))
+    emit("quad_step_error_pct", 100 * abs(sink_after - sink_before - step) / step)
+    emit("recovery_ns", 1e9 * max(x_recovery, sink_recovery))
 
 
 def noise():
@@ -245,6 +364,7 @@ BENCHES = {
     "ifband": ifband,
     "isolation": isolation,
     "noise": noise,
+    "cmstep": cmstep,
 }
 
 

@@ -242,6 +242,17 @@ def mean(time, signal, start, stop):
     return float(_mean(time, signal, start, stop))
 
 
+def tone_share(time, signal, frequency, start, stop):
+    """Power of the tone at frequency over the signal's AC power in [start, stop]."""
+    amplitude = abs(tone(time, signal, frequency, start, stop))
+    time, signal = _waveform(time, signal)
+    average = _mean(time, signal, start, stop)
+    power = _mean(time, (signal - average) ** 2, start, stop)
+    if not power > 0:
+        raise MeasurementError(f"no AC power in [{start:.6g}, {stop:.6g}] s")
+    return amplitude ** 2 / 2 / power
+
+
 def conversion_gain_db(time, v_if, v_rf, f_rf, f_lo, start, stop):
     """20 log10(|IF tone at f_rf - f_lo| / |RF tone at f_rf|) of a downconverter."""
     f_rf = _positive(f_rf, "f_rf")

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from reimix import figures
-from reimix.spectrum import MeasurementError
+from reimix.spectrum import MeasurementError, read_waveforms
 
 KT0 = 1.380649e-23 * 290.0
 SOURCE_NOISE = 4 * KT0 * 100.0
@@ -129,34 +129,242 @@ def test_noise_figure_of_known_parts(tmp_path, monkeypatch, capsys):
 
 
 # ---------------------------------------------------------------------------
-# Conversion gain of one run
+# Conversion gain of one window
 # ---------------------------------------------------------------------------
+
+def tones(time, segments, if_drift=0.0):
+    """IF and RF pins of a run whose tones change at each segment's start.
+
+    Each segment is (start, f_rf, f_if, if_amplitude, rf_amplitude), with the
+    amplitudes differential and the phase of each tone continuous.
+    """
+    columns = {name: np.zeros_like(time) for name in ("v(ifp)", "v(ifn)", "v(rfp)", "v(rfn)")}
+    rf_phase = if_phase = 0.0
+    bounds = [segment[0] for segment in segments[1:]] + [np.inf]
+    for (start, f_rf, f_if, if_amplitude, rf_amplitude), stop in zip(segments, bounds):
+        inside = (time >= start) & (time < stop)
+        rf = rf_amplitude / 2 * np.cos(rf_phase + 2 * np.pi * f_rf * (time[inside] - start))
+        if_ = if_amplitude / 2 * np.cos(if_phase + 2 * np.pi * f_if * (time[inside] - start))
+        columns["v(rfp)"][inside] = rf
+        columns["v(rfn)"][inside] = -rf
+        columns["v(ifp)"][inside] = if_
+        columns["v(ifn)"][inside] = -if_
+        if math.isfinite(stop):
+            rf_phase += 2 * np.pi * f_rf * (stop - start)
+            if_phase += 2 * np.pi * f_if * (stop - start)
+    common = 0.9 + if_drift * np.exp(-time / 3e-9)
+    columns["v(ifp)"] += common
+    columns["v(ifn)"] += common
+    columns["v(rfp)"] += 0.8
+    columns["v(rfn)"] += 0.8
+    return {"time": time, **columns}
+
 
 def conversion_run(path, if_drift):
     time = np.linspace(0, 15e-9, 30001)
-    common = 0.9 + if_drift * np.exp(-time / 3e-9)
-    write_waveforms(path, {
-        "time": time,
-        "v(ifp)": common + 0.04 * np.cos(2 * np.pi * 100e6 * time),
-        "v(ifn)": common - 0.04 * np.cos(2 * np.pi * 100e6 * time),
-        "v(rfp)": 0.8 + 0.005 * np.cos(2 * np.pi * 77e9 * time),
-        "v(rfn)": 0.8 - 0.005 * np.cos(2 * np.pi * 77e9 * time),
-    })
+    write_waveforms(path, tones(time, [(0.0, 77e9, 100e6, 0.08, 0.01)], if_drift))
 
 
 def test_settled_run_gives_its_gain(tmp_path):
     conversion_run(tmp_path / "run.txt", if_drift=0.0)
+    data = read_waveforms(tmp_path / "run.txt")
 
-    gain = figures.gain(tmp_path / "run.txt", 77e9, 76.9e9)
+    gain = figures.window_gain(data, 77e9, 76.9e9, figures.START, figures.STOP)
 
     assert gain == pytest.approx(20 * math.log10(0.08 / 0.01), abs=1e-3)
 
 
 def test_run_whose_common_mode_still_drifts_fails(tmp_path):
     conversion_run(tmp_path / "run.txt", if_drift=0.2)
+    data = read_waveforms(tmp_path / "run.txt")
 
     with pytest.raises(MeasurementError, match="drift|settl"):
-        figures.gain(tmp_path / "run.txt", 77e9, 76.9e9)
+        figures.window_gain(data, 77e9, 76.9e9, figures.START, figures.STOP)
+
+
+def test_stepped_windows_follow_the_first(monkeypatch):
+    monkeypatch.setattr(figures, "STEP_SETTLE", 3e-9)
+
+    windows = figures.stepped_windows([10e-9, 2e-9])
+
+    assert np.ravel(windows) == pytest.approx([5e-9, 15e-9, 18e-9, 28e-9, 31e-9, 33e-9])
+
+
+def test_step_settle_shorter_than_the_drift_shift_fails(monkeypatch):
+    monkeypatch.setattr(figures, "STEP_SETTLE", 1e-9)
+
+    with pytest.raises(MeasurementError, match="across the step"):
+        figures.stepped_windows([10e-9])
+
+
+def test_window_across_a_frequency_step_fails():
+    time = np.linspace(0, 32e-9, 256001)
+    data = tones(time, [(0.0, 77e9, 100e6, 0.08, 0.01), (20e-9, 79e9, 100e6, 0.08, 0.01)])
+
+    assert figures.window_gain(data, 79e9, 78.9e9, 22e-9, 32e-9) == pytest.approx(18.062, abs=1e-3)
+    with pytest.raises(MeasurementError, match="RF tone at 7.9e\\+10 Hz carries"):
+        figures.window_gain(data, 79e9, 78.9e9, 15e-9, 25e-9)
+
+
+# ---------------------------------------------------------------------------
+# Stepped benches: band and ifband
+# ---------------------------------------------------------------------------
+
+def stepped_run(path, f_rf, f_if, if_amplitudes):
+    windows = figures.stepped_windows([1 / f_if[-1]] * (len(f_rf) - 1))
+    starts = [0.0] + [stop for _, stop in windows[:-1]]
+    time = np.linspace(0, windows[-1][1], int(windows[-1][1] / 0.5e-12) + 1)
+    segments = [(start, rf, if_, amplitude, 0.01)
+                for start, rf, if_, amplitude in zip(starts, f_rf, f_if, if_amplitudes)]
+    write_waveforms(path, tones(time, segments))
+
+
+def run_bench(bench, folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    bench()
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+@pytest.mark.parametrize("amplitudes, worst", [
+    ((0.08, 0.10, 0.09, 0.07), 20 * math.log10(0.10 / 0.07)),
+    ((0.12, 0.10, 0.09, 0.11), 20 * math.log10(0.12 / 0.10)),
+])
+def test_band_takes_the_largest_change_in_either_direction(
+        tmp_path, monkeypatch, capsys, amplitudes, worst):
+    f_rf = [76e9, 77e9, 79e9, 81e9]
+    stepped_run(tmp_path / "band.txt", f_rf, [100e6] * 4, amplitudes)
+
+    printed = run_bench(figures.band, tmp_path, monkeypatch, capsys)
+
+    assert printed["gain77_db"] == pytest.approx(20 * math.log10(10.0), abs=1e-3)
+    assert printed["gain81_db"] == pytest.approx(20 * math.log10(amplitudes[3] / 0.01), abs=1e-3)
+    assert printed["flatness_db"] == pytest.approx(worst, abs=1e-3)
+
+
+def test_band_without_its_waveforms_fails(tmp_path, monkeypatch, capsys):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        run_bench(figures.band, tmp_path, monkeypatch, capsys)
+
+
+def test_ifband_reads_the_500_mhz_window_after_the_step(tmp_path, monkeypatch, capsys):
+    stepped_run(tmp_path / "ifband.txt", [77e9, 77e9], [100e6, 500e6], [0.08, 0.07])
+
+    printed = run_bench(figures.ifband, tmp_path, monkeypatch, capsys)
+
+    assert printed["gain100_db"] == pytest.approx(20 * math.log10(8.0), abs=1e-3)
+    assert printed["gain500_db"] == pytest.approx(20 * math.log10(7.0), abs=1e-3)
+    assert printed["flatness_db"] == pytest.approx(20 * math.log10(8 / 7), abs=1e-3)
+
+
+def test_ifband_cut_short_fails(tmp_path, monkeypatch, capsys):
+    stepped_run(tmp_path / "ifband.txt", [77e9, 77e9], [100e6, 500e6], [0.08, 0.07])
+    lines = (tmp_path / "ifband.txt").read_text().splitlines()
+    (tmp_path / "ifband.txt").write_text("\n".join(lines[:-2000]) + "\n")
+
+    with pytest.raises(MeasurementError, match="truncated"):
+        run_bench(figures.ifband, tmp_path, monkeypatch, capsys)
+
+
+# ---------------------------------------------------------------------------
+# Isolation
+# ---------------------------------------------------------------------------
+
+def isolation_run(path, amplitude, rise=0.0):
+    time = np.linspace(0, 6.002e-9, 60021)
+    envelope = amplitude * (1 - rise * np.exp(-time / 2e-9))
+    write_waveforms(path, {"time": time,
+                           "v(rfi)": envelope * np.cos(2 * np.pi * 76.9e9 * time + 0.3)})
+
+
+def test_isolation_of_a_known_leak(tmp_path, monkeypatch, capsys):
+    # 1 mV into 100 ohm is 5 nW, -53 dBm, against -3 dBm available
+    isolation_run(tmp_path / "isolation.txt", 1e-3)
+
+    printed = run_bench(figures.isolation, tmp_path, monkeypatch, capsys)
+
+    assert printed["lo_rf_db"] == pytest.approx(-3.0 - 10 * math.log10(5e-6), abs=1e-3)
+
+
+def test_isolation_before_the_leak_settles_fails(tmp_path, monkeypatch, capsys):
+    isolation_run(tmp_path / "isolation.txt", 1e-3, rise=2.0)
+
+    with pytest.raises(MeasurementError, match="amplitude at .* drifts"):
+        run_bench(figures.isolation, tmp_path, monkeypatch, capsys)
+
+
+# ---------------------------------------------------------------------------
+# Common-mode step
+# ---------------------------------------------------------------------------
+
+def cmstep_run(path, x_tau=1e-9, sink_tau=0.5e-9, sink_share=1.0, settling=0.0, columns=None):
+    """A run whose XP and XN common mode is kicked by 20 mV at the step and
+    decays with x_tau to 3 mV above its level before, while the quad takes
+    the step beyond its feeds with sink_tau. The feeds lose 50 uA at the step,
+    which the quad must follow."""
+    time = np.linspace(0, figures.CMSTEP_STOP, 36001)
+    after = np.clip(time - figures.CMSTEP_TIME, 0, None)
+    stepped = time >= figures.CMSTEP_TIME
+    x_cm = (0.91 + 20e-3 * stepped * np.exp(-after / x_tau) - settling * np.exp(-time / 2e-9)
+            + 3e-3 * stepped)
+    feed = 1.95 - 0.05 * stepped * (1 - np.exp(-after / x_tau))
+    sink = -0.03 + 0.2 * sink_share * stepped * (1 - np.exp(-after / sink_tau))
+    waveforms = {"time": time, "v(xdut.xp)": x_cm + 1e-3, "v(xdut.xn)": x_cm - 1e-3,
+                 "quad_ma": feed + sink, "feed_ma": feed}
+    write_waveforms(path, {name: value for name, value in waveforms.items()
+                           if columns is None or name in columns})
+
+
+def test_cmstep_recovery_of_known_exponentials(tmp_path, monkeypatch, capsys):
+    # 20 mV decaying with 1 ns comes within 2 mV of its final level after
+    # ln(10) ns, later than the quad's 0.5 ns comes within 10% of its step
+    cmstep_run(tmp_path / "cmstep.txt")
+
+    printed = run_bench(figures.cmstep, tmp_path, monkeypatch, capsys)
+
+    assert printed["recovery_ns"] == pytest.approx(math.log(10), abs=0.15)
+    assert printed["x_cm_v"] == pytest.approx(0.91, abs=1e-5)
+    assert printed["x_cm_peak_mv"] == pytest.approx(23, rel=0.1)
+    assert printed["x_cm_error_mv"] == pytest.approx(3, abs=0.01)
+    assert printed["quad_step_error_pct"] == pytest.approx(0, abs=0.1)
+
+
+def test_cmstep_slow_quad_sets_the_recovery(tmp_path, monkeypatch, capsys):
+    cmstep_run(tmp_path / "cmstep.txt", sink_tau=1.5e-9)
+
+    printed = run_bench(figures.cmstep, tmp_path, monkeypatch, capsys)
+
+    assert printed["recovery_ns"] == pytest.approx(1.5 * math.log(10), abs=0.15)
+
+
+def test_cmstep_quad_short_of_the_step_is_its_error(tmp_path, monkeypatch, capsys):
+    cmstep_run(tmp_path / "cmstep.txt", sink_share=0.7)
+
+    printed = run_bench(figures.cmstep, tmp_path, monkeypatch, capsys)
+
+    assert printed["quad_step_error_pct"] == pytest.approx(30, abs=0.1)
+
+
+def test_cmstep_still_moving_at_the_end_fails(tmp_path, monkeypatch, capsys):
+    cmstep_run(tmp_path / "cmstep.txt", x_tau=4e-9)
+
+    with pytest.raises(MeasurementError, match="not settled by the end"):
+        run_bench(figures.cmstep, tmp_path, monkeypatch, capsys)
+
+
+def test_cmstep_before_the_loop_settles_fails(tmp_path, monkeypatch, capsys):
+    cmstep_run(tmp_path / "cmstep.txt", settling=0.1)
+
+    with pytest.raises(MeasurementError, match="not settled before the step"):
+        run_bench(figures.cmstep, tmp_path, monkeypatch, capsys)
+
+
+def test_cmstep_without_the_feed_current_fails(tmp_path, monkeypatch, capsys):
+    cmstep_run(tmp_path / "cmstep.txt", columns=["time", "v(xdut.xp)", "v(xdut.xn)", "quad_ma"])
+
+    with pytest.raises(MeasurementError, match="feed_ma"):
+        run_bench(figures.cmstep, tmp_path, monkeypatch, capsys)
 
 
 # ---------------------------------------------------------------------------
@@ -165,14 +373,15 @@ def test_run_whose_common_mode_still_drifts_fails(tmp_path):
 
 def conversion_folder(folder, pd_ua=1.0, trim_scale=None):
     """A run folder as bench conversion writes it, 2.5 mA per gm device."""
-    for level in (30, 40):
-        conversion_run(folder / f"conversion{level}.txt", if_drift=0.0)
-        if level == 30:
-            path = folder / "conversion30.txt"
-            lines = path.read_text().splitlines()
-            lines[0] += " i(vcc) v(xdut.vbq) v(xdut.xp) v(xdut.xn) quad_ma"
-            lines[1:] = [line + " -1.1e-02 7.1e-01 9.1e-01 9.1e-01 1.9e+00" for line in lines[1:]]
-            path.write_text("\n".join(lines) + "\n")
+    time = np.linspace(0, 28e-9, 56001)
+    columns = tones(time, [(0.0, 77e9, 100e6, 0.08, 0.01), (15e-9, 77e9, 100e6, 0.0079, 0.001)])
+    columns.update({"i(vcc)": np.full_like(time, -11e-3),
+                    "v(xdut.vbq)": np.full_like(time, 0.71),
+                    "v(xdut.xp)": np.full_like(time, 0.91),
+                    "v(xdut.xn)": np.full_like(time, 0.91),
+                    "quad_ma": np.full_like(time, 1.9),
+                    "feed_ma": np.full_like(time, 1.95)})
+    write_waveforms(folder / "conversion.txt", columns)
     for code in range(8):
         current = 2.5e-3 * (6 + code) / 10 * (trim_scale or {}).get(code, 1.0)
         write_printout(folder / f"trim{code}.txt",
@@ -182,10 +391,7 @@ def conversion_folder(folder, pd_ua=1.0, trim_scale=None):
 
 
 def run_conversion(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    figures.conversion()
-    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return run_bench(figures.conversion, folder, monkeypatch, capsys)
 
 
 def test_conversion_reads_power_and_trim(tmp_path, monkeypatch, capsys):
@@ -193,10 +399,32 @@ def test_conversion_reads_power_and_trim(tmp_path, monkeypatch, capsys):
 
     printed = run_conversion(tmp_path, monkeypatch, capsys)
 
-    assert float(printed["dc_power_mw"]) == pytest.approx(1.2 * (11e-3 + 100e-6) * 1e3, rel=1e-4)
-    assert float(printed["pd_ua"]) == pytest.approx(1.5, rel=1e-6)
-    assert float(printed["igm_ma"]) == pytest.approx(2.5, rel=1e-6)
-    assert float(printed["trim_error_pct"]) == pytest.approx(0.0, abs=1e-9)
+    assert printed["dc_power_mw"] == pytest.approx(1.2 * (11e-3 + 100e-6) * 1e3, rel=1e-4)
+    assert printed["pd_ua"] == pytest.approx(1.5, rel=1e-6)
+    assert printed["igm_ma"] == pytest.approx(2.5, rel=1e-6)
+    assert printed["trim_error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_conversion_reads_both_levels_and_the_feeds(tmp_path, monkeypatch, capsys):
+    conversion_folder(tmp_path)
+
+    printed = run_conversion(tmp_path, monkeypatch, capsys)
+
+    assert printed["gain_db"] == pytest.approx(18.062, abs=1e-3)
+    assert printed["gain40_db"] == pytest.approx(20 * math.log10(7.9), abs=1e-3)
+    assert printed["compression_db"] == pytest.approx(20 * math.log10(8 / 7.9), abs=1e-3)
+    assert printed["feed_ma"] == pytest.approx(1.95, rel=1e-6)
+    assert printed["quad_ma"] == pytest.approx(1.9, rel=1e-6)
+
+
+def test_conversion_without_the_feed_current_fails(tmp_path, monkeypatch, capsys):
+    conversion_folder(tmp_path)
+    path = tmp_path / "conversion.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+
+    with pytest.raises(MeasurementError, match="feed_ma"):
+        run_conversion(tmp_path, monkeypatch, capsys)
 
 
 def test_power_down_current_is_printed_as_read(tmp_path, monkeypatch, capsys):
@@ -204,7 +432,7 @@ def test_power_down_current_is_printed_as_read(tmp_path, monkeypatch, capsys):
 
     printed = run_conversion(tmp_path, monkeypatch, capsys)
 
-    assert float(printed["pd_ua"]) == pytest.approx(12.0, rel=1e-6)
+    assert printed["pd_ua"] == pytest.approx(12.0, rel=1e-6)
 
 
 @pytest.mark.parametrize("scale", [{0: 1.08, 7: 1.02}, {0: 1.02, 7: 1.08}])
@@ -213,4 +441,4 @@ def test_trim_law_takes_the_worst_code_in_either_order(tmp_path, monkeypatch, ca
 
     printed = run_conversion(tmp_path, monkeypatch, capsys)
 
-    assert float(printed["trim_error_pct"]) == pytest.approx(8.0, rel=1e-6)
+    assert printed["trim_error_pct"] == pytest.approx(8.0, rel=1e-6)

@@ -18,6 +18,7 @@ from reimix.spectrum import (
     isolation_db,
     read_waveforms,
     tone,
+    tone_share,
     worst,
 )
 
@@ -121,6 +122,21 @@ def test_truncated_waveform_fails(two_tones):
         conversion_gain_db(time[early], v_if[early], v_rf[early], F_RF, F_LO, 1e-9, 11e-9)
     with pytest.raises(MeasurementError, match="truncated"):
         tone(time[~early], v_rf[~early], F_RF, 1e-9, 11e-9)
+
+
+def test_tone_share_of_two_tones(two_tones):
+    time, v_rf, _ = two_tones
+
+    # 10 mV at f_rf beside 20 mV at f_lo
+    assert tone_share(time, 0.8 + v_rf, F_RF, 1e-9, 11e-9) == pytest.approx(0.2, rel=1e-3)
+    assert tone_share(time, 0.8 + v_rf, F_LO, 1e-9, 11e-9) == pytest.approx(0.8, rel=1e-3)
+
+
+def test_tone_share_of_a_constant_fails(two_tones):
+    time, _, _ = two_tones
+
+    with pytest.raises(MeasurementError, match="no AC power"):
+        tone_share(time, np.full_like(time, 0.8), F_RF, 1e-9, 11e-9)
 
 
 # ---------------------------------------------------------------------------
