@@ -36,21 +36,23 @@ xcl9   CT2   CT1      cparasitic  c=4f
 xcl10  ct2w  CT1      cparasitic  c=4f
 
 * ---------------------------------------------------------------------------
-* Primary, 280 pH differential
+* Primary, 216 pH differential
 * ---------------------------------------------------------------------------
-* series R = 2 pi 77 GHz L / 12 for Q = 12
-l1a    p1   p1a     140p
-r1a    p1a  CT1     5.64
-l1b    CT1  p1b     140p
-r1b    p1b  p2      5.64
+* Sized with the leads and the extracted core's port capacitance, which
+* put the first 280 and 170 pH windings' peak near 70 GHz. Series R is
+* 2 pi 77 GHz L / 12 for Q = 12.
+l1a    p1   p1a     108p
+r1a    p1a  CT1     4.35
+l1b    CT1  p1b     108p
+r1b    p1b  p2      4.35
 
 * ---------------------------------------------------------------------------
-* Secondary, 170 pH differential
+* Secondary, 132 pH differential
 * ---------------------------------------------------------------------------
-l2a    s1w  s2a     85p
-r2a    s2a  ct2w    3.43
-l2b    ct2w s2b     85p
-r2b    s2b  s2w     3.43
+l2a    s1w  s2a     66p
+r2a    s2a  ct2w    2.66
+l2b    ct2w s2b     66p
+r2b    s2b  s2w     2.66
 
 * ---------------------------------------------------------------------------
 * Coupling, half to half only
