@@ -7,7 +7,7 @@ CONFIG  := signoff/reimix.toml
 CORE    := signoff/core.toml
 CORNERS := tt slow_hot slow_cold fast_cold
 
-.PHONY: setup tt test pytest signoff bias lo-sweep crossings clean
+.PHONY: setup tt test pytest signoff bias lo-sweep wakeup crossings clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -44,7 +44,7 @@ signoff:
 # ---------------------------------------------------------------------------
 # Block benches that no row runs
 # ---------------------------------------------------------------------------
-bias: setup
+bias: setup extract
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) bias --corner $$corner || exit 1; \
 	done
@@ -52,7 +52,7 @@ bias: setup
 # ---------------------------------------------------------------------------
 # Long sweeps, recorded in doc/lo_sweep.rst
 # ---------------------------------------------------------------------------
-lo-sweep: setup
+lo-sweep: setup extract
 	status=0; for corner in tt slow_cold; do \
 	  signoff sim $(CONFIG) conversion --corner $$corner --at plo=-9,-6,-3,0 || status=1; \
 	done; exit $$status
@@ -75,15 +75,23 @@ extract: layout
 	$(PYTHON) layout/reduce.py build/extracted/core.spice build/extracted/core_reduced.spice
 
 # ---------------------------------------------------------------------------
+# Wake-up at every corner, recorded in doc/wakeup.rst
+# ---------------------------------------------------------------------------
+wakeup: setup extract
+	status=0; for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) wakeup --corner $$corner --out build/signoff/wakeup_$$corner || status=1; \
+	done; exit $$status
+
+# ---------------------------------------------------------------------------
 # Crossed corners, recorded in doc/crossings.rst
 # ---------------------------------------------------------------------------
 CROSSINGS := fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives,slow_hbt_fast_mos,fast_hbt_slow_mos,slow_cold
 
 crossings: setup extract
 	status=0; \
-	signoff sim benches/crossings.toml tia_loop bias xfmr conversion --corner $(CROSSINGS) \
+	signoff sim benches/crossings.toml tia_loop bias xfmr conversion --corner $(CROSSINGS) -j 6 \
 	  --out build/signoff/crossings || status=1; \
-	signoff sim benches/crossings_core.toml core_gm --corner $(CROSSINGS) \
+	signoff sim benches/crossings_core.toml core_gm --corner $(CROSSINGS) -j 6 \
 	  --out build/signoff/crossings_core || status=1; \
 	exit $$status
 

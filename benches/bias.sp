@@ -40,8 +40,10 @@ rtrim2    trim2_src trim2     1k
 xdut      iref pd trim0 trim1 trim2 vbg vbp vbn vcm vcc_cell 0  bias
 xgm       rfp rfn col1 col2 vbg 0                               gm_stage
 
-* copies of the TIA reference devices read the VBP and VBN currents
-vbp_meter vbp_drain 0         0
+* Copies of the TIA reference devices read the VBP and VBN currents. The
+* VBP copy has its drain at VCM, as the feeds do, through a bench buffer.
+evcm      vcm_copy  0         vcm      0        1
+vbp_meter vbp_drain vcm_copy  0
 xmp_load  vbp_drain vbp       vload    vload    sg13_lv_pmos  w=8u  l=0.5u  ng=2  as=2.72p  ad=2.72p  ps=17.36u  pd=17.36u
 vbn_meter vload     vbn_drain 0
 xmn_load  vbn_drain vbn       0        0        sg13_lv_nmos  w=4u  l=0.5u  ng=2  as=1.36p  ad=1.36p  ps=9.36u   pd=9.36u

@@ -3,18 +3,14 @@ tia_loop
 * tia_loop.sp: IF buffer loop gains and transimpedance
 * ===========================================================================
 
+.include benches/sources.spice
+
 * ---------------------------------------------------------------------------
-* Supply and references
+* Supply and bias cell
 * ---------------------------------------------------------------------------
 vcc    VCC   0     {vdd}
-vcm    VCM   0     {vdd-0.3}
-vpd    pdin  0     0
-rpd    pdin  PD    1k
-
-ibp    VBP   0     100u
-xmbp   VBP   VBP   VCC   VCC  sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u
-ibn    VCC   VBN   100u
-xmbn   VBN   VBN   0     0    sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+xctl   IREF  PD    TRIM0 TRIM1 TRIM2  controls  code=4 pd=0
+xbias  IREF  PD    TRIM0 TRIM1 TRIM2 VBG VBP VBN VCM VCC 0  bias
 
 * ---------------------------------------------------------------------------
 * Quad and its surroundings
@@ -23,13 +19,18 @@ xq     LOP   LON   S1    S2    XP    XN    VBQ   0     quad
 xx     VCC   VCC   VCC   S1    S2    CT2         xfmr
 xreq   CT2   0     0           rsil  w=4u  l=5u
 
-* 1 pF is a short at 77 GHz, the size of an LO coupling capacitor
+* LO pins on the bench balun, as in the mixer benches. The balun shorts the
+* pins at DC, so a pair is held on by series sources (0.5 V differential,
+* 190 uA in each RBQ) rather than by currents.
+vlo    los   0     dc 0
+rlo    los   loi   100
+xblo   loi   lbp   lbn   balun
+vhp    LOP   lbp   dc 0
+vhn    lbn   LON   dc 0
+
+* coupling capacitors, 1 pF or none
 clop   LOP   0     1p
 clon   LON   0     1p
-
-* hold current, zero with the LO off
-ihp    0     LOP   dc 0
-ihn    LON   0     dc 0
 
 * ---------------------------------------------------------------------------
 * Load and IF test current
@@ -59,133 +60,198 @@ xdut   XP XN GATEP GATEN IFP IFN VBQT CMOUT SINKG VBP VBN VCM PD VCC 0 tia_core
 set noaskquit
 let status = 1
 let worst = 1000
+let feed_worst = 0
+let feed_ma = -1
+let vcm_v = -1
+let x_offset_mv = -1e3
+let vbq_v = -1
+let if_offset_mv = -1e3
+let quad_ma = -1
 
-foreach point 1 2
-  set pname = lo_off
-  if $point = 2
-    set pname = pair_on
-    alter ihp dc = 190u
-    alter ihn dc = 190u
+* ---------------------------------------------------------------------------
+* Loads and points
+* ---------------------------------------------------------------------------
+foreach load 1 2
+  set lname = balun
+  alter clop = 0
+  alter clon = 0
+  if $load = 2
+    set lname = coupled
+    alter clop = 1p
+    alter clon = 1p
   end
-  op
 
-  foreach loop 1 2 3
-    set lname = diff
-    if $loop = 2
-      set lname = ocm
+  foreach point 1 2
+    set pname = lo_off
+    alter vhp dc = 0
+    alter vhn dc = 0
+    if $point = 2
+      set pname = pair_on
+      alter vhp dc = 0.25
+      alter vhn dc = 0.25
     end
-    if $loop = 3
-      set lname = icm
+    op
+
+    * feed currents against 1.0 mA each
+    let feed_p = abs(@n.xdut.xmfp.nsg13_lv_pmos[ids]) * 1e3
+    let feed_n = abs(@n.xdut.xmfn.nsg13_lv_pmos[ids]) * 1e3
+    echo feed_p_{$lname}_{$pname}_ma = $&feed_p
+    echo feed_n_{$lname}_{$pname}_ma = $&feed_n
+    let feed_error = 100 * abs(feed_p - 1)
+    if feed_error > feed_worst
+      let feed_worst = feed_error
+    end
+    let feed_error = 100 * abs(feed_n - 1)
+    if feed_error > feed_worst
+      let feed_worst = feed_error
+    end
+    if $load = 1
+      if $point = 1
+        let feed_ma = (feed_p + feed_n) / 2
+        let vcm_v = v(vcm)
+        let x_offset_mv = 1e3 * ((v(xp) + v(xn)) / 2 - v(vcm))
+        let vbq_v = v(vbq)
+        let if_offset_mv = 1e3 * ((v(ifp) + v(ifn)) / 2 - v(vcm))
+      end
+      if $point = 2
+        let quad_ma = 1e3 * (i(l.xx.l2a) - i(l.xx.l2b))
+      end
     end
 
-    * voltage injection
-    if $loop = 1
-      alter vdp acmag = 1
-      alter vdn acmag = 1
-      alter vdn acphase = 180
-    end
-    if $loop = 2
-      alter vcl acmag = 1
-    end
-    if $loop = 3
-      alter vcq acmag = 1
-    end
-    ac dec 20 10k 100g
-    if $loop = 1
-      let tv = -(v(xp) - v(xn)) / (v(gatep) - v(gaten))
-    end
-    if $loop = 2
-      let tv = -v(cmout) / v(sinkg)
-    end
-    if $loop = 3
-      let tv = -v(vbqt) / v(vbq)
-    end
-    set vplot = $curplot
-    alter vdp acmag = 0
-    alter vdn acmag = 0
-    alter vcl acmag = 0
-    alter vcq acmag = 0
+    foreach loop 1 2 3
+      set loopname = diff
+      if $loop = 2
+        set loopname = ocm
+      end
+      if $loop = 3
+        set loopname = icm
+      end
 
-    * current injection
-    if $loop = 1
-      alter idp acmag = 1
-      alter idn acmag = 1
-      alter idn acphase = 180
-    end
-    if $loop = 2
-      alter icl acmag = 1
-    end
-    if $loop = 3
-      alter icq acmag = 1
-    end
-    ac dec 20 10k 100g
-    if $loop = 1
-      let iy = i(vdp) - i(vdn)
-      let ti = iy / (2 - iy)
-    end
-    if $loop = 2
-      let ti = i(vcl) / (1 - i(vcl))
-    end
-    if $loop = 3
-      let ti = i(vcq) / (1 - i(vcq))
-    end
-    alter idp acmag = 0
-    alter idn acmag = 0
-    alter icl acmag = 0
-    alter icq acmag = 0
+      * voltage injection
+      if $loop = 1
+        alter vdp acmag = 1
+        alter vdn acmag = 1
+        alter vdn acphase = 180
+      end
+      if $loop = 2
+        alter vcl acmag = 1
+      end
+      if $loop = 3
+        alter vcq acmag = 1
+      end
+      ac dec 20 10k 100g
+      if $loop = 1
+        let tv = -(v(xp) - v(xn)) / (v(gatep) - v(gaten))
+      end
+      if $loop = 2
+        let tv = -v(cmout) / v(sinkg)
+      end
+      if $loop = 3
+        let tv = -v(vbqt) / v(vbq)
+      end
+      set vplot = $curplot
+      alter vdp acmag = 0
+      alter vdn acmag = 0
+      alter vcl acmag = 0
+      alter vcq acmag = 0
 
-    * loop gain, worst of its 0 dB crossings
-    let tv = {$vplot}.tv
-    let t = (tv * ti - 1) / (tv + ti + 2)
-    let tdb = db(t)
-    let tph = 180 / pi * cph(t)
-    let f = real(frequency)
-    let n = length(tdb)
-    let ugf = 0
-    let pm = 1000
-    let k = 1
-    while k < n
-      if tdb[k] <= 0
-        if tdb[k-1] > 0
-          let x = tdb[k-1] / (tdb[k-1] - tdb[k])
-          let ugf = f[k-1] * (f[k] / f[k-1]) ^ x
-          let crossing = 180 + tph[k-1] + x * (tph[k] - tph[k-1])
-          if crossing < pm
-            let pm = crossing
+      * current injection
+      if $loop = 1
+        alter idp acmag = 1
+        alter idn acmag = 1
+        alter idn acphase = 180
+      end
+      if $loop = 2
+        alter icl acmag = 1
+      end
+      if $loop = 3
+        alter icq acmag = 1
+      end
+      ac dec 20 10k 100g
+      if $loop = 1
+        let iy = i(vdp) - i(vdn)
+        let ti = iy / (2 - iy)
+      end
+      if $loop = 2
+        let ti = i(vcl) / (1 - i(vcl))
+      end
+      if $loop = 3
+        let ti = i(vcq) / (1 - i(vcq))
+      end
+      alter idp acmag = 0
+      alter idn acmag = 0
+      alter icl acmag = 0
+      alter icq acmag = 0
+
+      * loop gain, worst of its 0 dB crossings
+      let tv = {$vplot}.tv
+      let t = (tv * ti - 1) / (tv + ti + 2)
+      let tdb = db(t)
+      let tph = 180 / pi * cph(t)
+      let f = real(frequency)
+      let n = length(tdb)
+      let ugf = 0
+      let pm = 1000
+      let k = 1
+      while k < n
+        if tdb[k] <= 0
+          if tdb[k-1] > 0
+            let x = tdb[k-1] / (tdb[k-1] - tdb[k])
+            let ugf = f[k-1] * (f[k] / f[k-1]) ^ x
+            let crossing = 180 + tph[k-1] + x * (tph[k] - tph[k-1])
+            if crossing < pm
+              let pm = crossing
+            end
           end
         end
+        let k = k + 1
       end
-      let k = k + 1
-    end
 
-    * A loop with positive feedback at DC starts near 180 degrees.
-    if abs(tph[0]) > 90
-      let ugf = 0
-    end
-
-    if ugf = 0
-      echo error: tia_loop {$lname} {$pname}, no 0 dB crossing with negative feedback
-      let status = 0
-    else
-      let ugf_ghz = ugf / 1e9
-      echo pm_{$lname}_{$pname}_deg = $&pm
-      echo ugf_{$lname}_{$pname}_ghz = $&ugf_ghz
-      if pm < worst
-        let worst = pm
+      * A loop with positive feedback at DC starts near 180 degrees.
+      if abs(tph[0]) > 90
+        let ugf = 0
       end
+
+      if ugf = 0
+        let dc_db = tdb[0]
+        let dc_deg = tph[0]
+        echo error: tia_loop {$loopname} {$lname} {$pname}, no 0 dB crossing with negative feedback, $&dc_db dB at $&dc_deg deg at 10 kHz
+        let status = 0
+      else
+        let ugf_mhz = ugf / 1e6
+        echo pm_{$loopname}_{$lname}_{$pname}_deg = $&pm
+        echo ugf_{$loopname}_{$lname}_{$pname}_mhz = $&ugf_mhz
+        if pm < worst
+          let worst = pm
+        end
+      end
+      setplot const
     end
-    setplot const
   end
 end
+
+* ---------------------------------------------------------------------------
+* Figures
+* ---------------------------------------------------------------------------
+echo "feed_ma = $&feed_ma"
+echo "feed_error_pct = $&feed_worst"
+echo "vcm_v = $&vcm_v"
+echo "x_offset_mv = $&x_offset_mv"
+echo "vbq_v = $&vbq_v"
+echo "if_offset_mv = $&if_offset_mv"
+echo "quad_ma = $&quad_ma"
 
 if status = 1
   echo "phase_margin_deg = $&worst"
 else
   echo error: tia_loop, a loop was not measured, no phase margin is given
+  quit 1
 end
 
-* transimpedance with Q3 and Q6 still held on
+* transimpedance on the balun with Q3 and Q6 still held on
 * iif drives 1 A into XP and 1 A out of XN, a differential current of 2 A
+alter clop = 0
+alter clon = 0
 alter iif acmag = 1
 ac lin 9 100meg 500meg
 let zt = mag(v(ifp) - v(ifn)) / 2

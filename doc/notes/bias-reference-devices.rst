@@ -9,3 +9,6 @@ would have had no diode at all.
 The two reference devices (sg13_lv_pmos w=8u l=0.5u ng=2 and sg13_lv_nmos
 w=4u l=0.5u ng=2) now sit in the bias cell, and bench ``bias`` reads their
 currents through copies of the same size.
+
+xmpd now has its drain at VCM under a cascode (xmpc, xmpe), so that it runs
+at the feeds' own VSD.

@@ -12,3 +12,8 @@ The loop also leaves XP and XN 11 mV above VCM at tt and 32 mV at slow_hot,
 because VBQ must supply the quad's base current through a weak stage. About
 70 uA per side then flows in the feedback resistors at slow_hot and the quad
 carries 1.74 mA instead of 2.0 mA. Neither is mended in this revision.
+
+With the reference at the feeds' VSD and the input loop of the note "Input
+common-mode loop offset", the quad carries 1.98 mA at slow_hot over the
+window, and still moves by 0.07 mA against the window 2 ns earlier (bench
+``conversion``, slow_hot).
