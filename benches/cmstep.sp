@@ -46,7 +46,7 @@ cload    IFP    IFN    0.5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 0.35p 18n 0 0.35p
+tran 0.35p 24n 0 0.35p
 let quad_ma = 1e3*(i(l.xdut.xxfmr.l2a) - i(l.xdut.xxfmr.l2b))
 let feed_ma = 1e3*(@n.xdut.xtia.xcore.xmfp.nsg13_lv_pmos[ids] + @n.xdut.xtia.xcore.xmfn.nsg13_lv_pmos[ids])
 wrdata cmstep.txt v(xdut.xp) v(xdut.xn) v(xdut.vbq) v(ifp) v(ifn) quad_ma feed_ma

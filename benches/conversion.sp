@@ -61,11 +61,16 @@ foreach code 0 1 2 3 4 5 6 7
   print i(l.xdut.xxfmr.l1a) i(l.xdut.xxfmr.l1b) > trim{$code}.txt
 end
 
-* supply current with PD asserted and the LO running
+* Supply current with PD asserted, from the operating point, and again with
+* the LO running. The transient's mean carries the integration error of the
+* LO's charging currents, a few nA of either sign, so the row reads the
+* operating point.
 alterparam code = 4
 alterparam pd = 1
 reset
-tran 0.35p 2n 0 0.35p
+op
+print i(vcc) > powerdown_op.txt
+tran 0.35p 2.1n 0 0.35p
 wrdata powerdown.txt i(vcc)
 .endc
 .end

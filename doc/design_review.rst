@@ -34,7 +34,7 @@ README.
        and the spectrum code refuses a window whose IF common mode or envelope
        still drifts. ``make lo-sweep`` sweeps the LO from -9 to 0 dBm at tt
        and slow_cold (``doc/lo_sweep.rst``), where the 0 dBm point at
-       slow_cold did not settle.
+       slow_cold did not settle in the first cut.
      - all four corners, and the sweep at tt and slow_cold
    * - R2
      - The TIA line held the feeds' 2 mA and left 0.3 mA for the amplifier,
@@ -60,9 +60,10 @@ README.
      - medium
      - Every loop is taken with the LO off and with one switch pair held on
        at the running current, and the worse counts.
-     - Bench ``tia_loop``, both points, every corner. A common-mode current
-       step in a conversion run is not built yet.
-     - all four corners
+     - Bench ``tia_loop``, both points, every corner. Bench ``cmstep``
+       steps 100 uA into each of XP and XN in a run with the LO on at tt and
+       prints the input loop's recovery time (row cm_step_recovery).
+     - all four corners; cmstep at tt
    * - R5
      - A signed droop figure would fail a mixer whose IF response rises.
      - medium
@@ -78,8 +79,9 @@ README.
      - RF is set by the clip margin at fast_cold, not by gain.
      - Bench ``conversion`` prints the gain at -30 and -40 dBm and their
        difference, at every corner. The difference is 0.09 dB at tt and
-       0.22 dB at fast_cold, which misses the 0.2 dB aim there. An xfmr
-       bench of T with the quad as its load is not built yet.
+       0.22 dB at fast_cold, which misses the 0.2 dB aim there. Bench
+       ``xfmr`` prints T at 76, 77, 79 and 81 GHz with the quad as its load
+       and one pair held on (row xfmr_flatness).
      - all four corners
    * - R7
      - The lock carried control-logic rows that the specification does not
@@ -89,7 +91,122 @@ README.
      - ``signoff validate`` on the lock, and section 2 below.
      - validate
 
-2. Lock against the specification
+2. Review of the second revision
+--------------------------------
+
+The changes for the drawn core (the core's boundary, the transformer leads,
+rsil feedback resistors, the input loop, wake-up and the CPU budget) were
+reviewed in the same way before they were built. The findings and the tests
+that cover them are listed in the following table. Run means a run of the
+extracted core in the whole ``signoff run`` recorded in the README, unless
+the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 25 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Run
+   * - R8
+     - A 2 ns settling target for the input common-mode loop cannot be met
+       at 55 degrees, and a loop bench with 1 pF on each LO pin crosses about
+       three times lower than the running mixer, whose LO pins float on the
+       bench balun.
+     - high
+     - No 2 ns target. The loop settles within the window at every corner,
+       and the loop bench takes both LO-pin loads.
+     - Bench ``tia_loop`` prints every loop's margin and crossover with the
+       LO pins on the balun and with 1 pF to ground, LO off and one pair held
+       on, and the worst counts. The 0 dBm LO point at slow_cold read once by
+       hand (``signoff sim ... conversion --corner slow_cold --at plo=0``,
+       schematic core), with the quad current still moving by 0.13 mA
+       between windows.
+     - all four corners; the 0 dBm point once
+   * - R9
+     - The trim mirror gate would take 60 to 150 ns to wake, so wake-up runs
+       would cost 41 to 132 CPU minutes and the whole run would pass its
+       budget.
+     - high
+     - The mirror copies are cut at their drains in power-down, so IREF keeps
+       its master running, and a start-up pull-down drives the trim mirror
+       gate until the master reaches 80% of its current. The wake-up bench
+       runs in CI at slow_hot only.
+     - Bench ``wakeup`` (row wakeup_time, slow_hot). ``make wakeup`` runs
+       every corner (``doc/wakeup.rst``). ``doc/cpu_time.rst`` gives each
+       bench's CPU time.
+     - slow_hot; the other corners once on the schematic core
+   * - R10
+     - The feeds delivered 1.88 mA at slow_hot, so even a perfect loop left
+       the quad 6% short.
+     - medium
+     - The feeds' reference runs with its drain held at VCM by a cascode,
+       so it sees the feeds' own VSD.
+     - Bench ``tia_loop`` prints each feed's current and the worst error
+       (row feed_accuracy), and ``conversion`` prints the feed current beside
+       the quad current. The feeds still miss 5% at slow_hot and fast_cold,
+       and the row stands in ``signoff/pending``.
+     - all four corners
+   * - R11
+     - With rsil, the feedback resistors' noise share falls less than the
+       gain suggests, so the 12 dB stretch row is at its edge after
+       extraction.
+     - medium
+     - Noise is budgeted on the extracted gain.
+     - Bench ``noise`` at slow_hot on the extracted core, with the feeds' and
+       the feedback resistors' shares. It gives 12.2 dB, so the stretch row
+       is missed and the binding 15 dB row is met.
+     - slow_hot
+   * - R12
+     - The drawn cells lose their wire loads and the leads to the transformer
+       appear nowhere, so the extracted gain and flatness would be optimistic.
+     - medium
+     - ``cells/xfmr.spice`` carries 15 pH, 0.18 ohm and 1.4 fF for each lead
+       from the drawn port positions, and the windings were resized for the
+       extracted loads (216 pH and 132 pH).
+     - Benches ``conversion``, ``band`` and ``xfmr`` on the extracted core
+       with the leads in place.
+     - all four corners
+
+3. Repairs of the first cut
+---------------------------
+
+The repairs below came from reading the first cut and its figures. Each is
+listed with the test that covers it in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 45 15
+
+   * - Repair
+     - Test or run
+     - Run
+   * - The power-down current and the trim law are rows of the project's own
+       (powerdown_current and trim_law), in place of a failure in the figure
+       script.
+     - Bench ``conversion`` at every corner.
+     - all four corners
+   * - The loop bench takes VBP, VBN and VCM from the bias cell fed by the
+       bench IREF.
+     - Bench ``tia_loop``.
+     - all four corners
+   * - The TIA feedback resistors are rsil, for a gain that falls less with
+       temperature.
+     - Bench ``conversion``: the gain spread over the corners.
+     - all four corners
+   * - The gm pair is four Nx = 1 devices a side, as drawn.
+     - LVS of the core in ``signoff run signoff/core.toml``.
+     - every CI run
+   * - The core is drawn and its extraction simulated, with the parallel MOS
+       fingers merged again.
+     - ``signoff run signoff/core.toml`` (DRC, LVS, row gm_current, fault
+       layout_lo_swap) and every bench of the mixer configuration.
+     - every CI run
+
+4. Lock against the specification
 ---------------------------------
 
 Each row of the locked limits is compared with the specification's binding

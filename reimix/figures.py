@@ -43,12 +43,16 @@ ISOLATION_TOLERANCE_DB = 0.2
 # is judged on means over 10 LO periods against the final levels, which are
 # means over 77.
 CMSTEP_TIME = 10e-9
-CMSTEP_STOP = 18e-9
+CMSTEP_STOP = 24e-9
 CMSTEP_CURRENT = 100e-6
 CMSTEP_BLOCK = 10 * LO_PERIOD
 CMSTEP_LEVEL = 77 * LO_PERIOD
 CMSTEP_CM_BAND = 2e-3
 CMSTEP_SINK_BAND = 0.1
+
+# The power-down transient is read over 77 whole LO periods from 1 ns.
+PD_START = 1e-9
+PD_LO_PERIODS = 77
 
 LO_DBM = -3.0
 SOURCE_OHM = 100.0
@@ -244,10 +248,12 @@ def conversion():
     trim_error = 100 * spectrum.worst(errors, largest=True)[1]
     emit("trim_error_pct", trim_error)
 
-    # supply current with PD asserted, LO running
+    # supply current with PD asserted, operating point and LO running
+    values = read_printout(folder / "powerdown_op.txt")
+    emit("pd_ua", -1e6 * column(values, "i(vcc)"))
     data = spectrum.read_waveforms(folder / "powerdown.txt")
-    pd_current = 1e6 * spectrum.mean(data["time"], -column(data, "i(vcc)"), 1e-9, 2e-9)
-    emit("pd_ua", pd_current)
+    stop = PD_START + PD_LO_PERIODS * LO_PERIOD
+    emit("pd_lo_ua", 1e6 * spectrum.mean(data["time"], -column(data, "i(vcc)"), PD_START, stop))
 
 
 BAND_GHZ = (76, 77, 79, 81)

@@ -298,7 +298,8 @@ def test_isolation_before_the_leak_settles_fails(tmp_path, monkeypatch, capsys):
 # Common-mode step
 # ---------------------------------------------------------------------------
 
-def cmstep_run(path, x_tau=1e-9, sink_tau=0.5e-9, sink_share=1.0, settling=0.0, columns=None):
+def cmstep_run(path, x_tau=1e-9, sink_tau=0.5e-9, sink_share=1.0, settling=0.0, columns=None,
+               kick=20e-3):
     """A run whose XP and XN common mode is kicked by 20 mV at the step and
     decays with x_tau to 3 mV above its level before, while the quad takes
     the step beyond its feeds with sink_tau. The feeds lose 50 uA at the step,
@@ -306,7 +307,7 @@ def cmstep_run(path, x_tau=1e-9, sink_tau=0.5e-9, sink_share=1.0, settling=0.0, 
     time = np.linspace(0, figures.CMSTEP_STOP, 36001)
     after = np.clip(time - figures.CMSTEP_TIME, 0, None)
     stepped = time >= figures.CMSTEP_TIME
-    x_cm = (0.91 + 20e-3 * stepped * np.exp(-after / x_tau) - settling * np.exp(-time / 2e-9)
+    x_cm = (0.91 + kick * stepped * np.exp(-after / x_tau) - settling * np.exp(-time / 2e-9)
             + 3e-3 * stepped)
     feed = 1.95 - 0.05 * stepped * (1 - np.exp(-after / x_tau))
     sink = -0.03 + 0.2 * sink_share * stepped * (1 - np.exp(-after / sink_tau))
@@ -347,7 +348,7 @@ def test_cmstep_quad_short_of_the_step_is_its_error(tmp_path, monkeypatch, capsy
 
 
 def test_cmstep_still_moving_at_the_end_fails(tmp_path, monkeypatch, capsys):
-    cmstep_run(tmp_path / "cmstep.txt", x_tau=4e-9)
+    cmstep_run(tmp_path / "cmstep.txt", x_tau=8e-9, kick=100e-3)
 
     with pytest.raises(MeasurementError, match="not settled by the end"):
         run_bench(figures.cmstep, tmp_path, monkeypatch, capsys)
@@ -386,8 +387,9 @@ def conversion_folder(folder, pd_ua=1.0, trim_scale=None):
         current = 2.5e-3 * (6 + code) / 10 * (trim_scale or {}).get(code, 1.0)
         write_printout(folder / f"trim{code}.txt",
                        {"i(l.xdut.xxfmr.l1a)": -current, "i(l.xdut.xxfmr.l1b)": current})
-    time = np.linspace(0, 2e-9, 2001)
-    write_waveforms(folder / "powerdown.txt", {"time": time, "i(vcc)": -pd_ua * 1e-6 + 0 * time})
+    write_printout(folder / "powerdown_op.txt", {"i(vcc)": -pd_ua * 1e-6})
+    time = np.linspace(0, 2.1e-9, 2101)
+    write_waveforms(folder / "powerdown.txt", {"time": time, "i(vcc)": -2 * pd_ua * 1e-6 + 0 * time})
 
 
 def run_conversion(folder, monkeypatch, capsys):
@@ -401,6 +403,7 @@ def test_conversion_reads_power_and_trim(tmp_path, monkeypatch, capsys):
 
     assert printed["dc_power_mw"] == pytest.approx(1.2 * (11e-3 + 100e-6) * 1e3, rel=1e-4)
     assert printed["pd_ua"] == pytest.approx(1.5, rel=1e-6)
+    assert printed["pd_lo_ua"] == pytest.approx(3.0, rel=1e-6)
     assert printed["igm_ma"] == pytest.approx(2.5, rel=1e-6)
     assert printed["trim_error_pct"] == pytest.approx(0.0, abs=1e-9)
 
@@ -442,3 +445,12 @@ def test_trim_law_takes_the_worst_code_in_either_order(tmp_path, monkeypatch, ca
     printed = run_conversion(tmp_path, monkeypatch, capsys)
 
     assert printed["trim_error_pct"] == pytest.approx(8.0, rel=1e-6)
+
+
+def test_conversion_without_the_powerdown_operating_point_fails(tmp_path, monkeypatch, capsys):
+    conversion_folder(tmp_path)
+    (tmp_path / "powerdown_op.txt").unlink()
+
+    with pytest.raises(MeasurementError, match="powerdown_op.txt"):
+        run_conversion(tmp_path, monkeypatch, capsys)
+

@@ -14,20 +14,28 @@ RFP/RFN -> [gm_stage] ==L1  k=0.7  L2== [quad] --IF current--> [tia] -> IFP/IFN 
                                    LOP/LON ->  VBQ +---+  input common-mode loop
              +----------------------------------------------- bias lines
                      [bias]  <- IREF, PD, TRIM[2:0]
-   core = gm_stage + quad + bias + REQ            xfmr and tia stay schematic
+   core = gm_stage + quad + bias + REQ (drawn)      xfmr and tia stay schematic
 ```
 
-Each block is one hand-written SPICE subcircuit under `cells/`, on the kit's devices (npn13G2, sg13_lv_nmos, sg13_lv_pmos, rppd, rsil, cap_cmim) with estimated wire loads (cparasitic). The kit has no inductor model, so the transformer is a lumped model of two coupled windings, each split at its centre tap, with series resistance for Q = 12 at 77 GHz.
+Each block is one hand-written SPICE subcircuit under `cells/`, on the kit's devices (npn13G2, sg13_lv_nmos, sg13_lv_pmos, rppd, rsil, cap_cmim). The core is drawn by `layout/core.py` and every bench simulates its extraction. The transformer and the TIA stay schematics with estimated wire loads (cparasitic). The kit has no inductor model, so the transformer is a lumped model of two coupled windings, each split at its centre tap, with series resistance for Q = 12 at 77 GHz. It carries the estimated leads from the core's ports to its windings.
+
+The cells are listed in the following table.
 
 | Cell     | Contents |
 |----------|----------|
-| gm_stage | npn13G2 pair (Nx = 4, 2.5 mA each), 5 ohm emitter resistors, 2 kohm base resistors from VBG |
-| xfmr     | 280 pH primary and 170 pH secondary (differential), k = 0.7 half to half |
-| quad     | four npn13G2 (Nx = 1), 1.3 kohm LO base resistors from VBQ |
-| tia      | PMOS feeds (1 mA each), NMOS pair with 260 ohm feedback, output and input common-mode loops |
-| bias     | npn replica for VBG, trim legs, VBP and VBN references, VCM, power-down switches |
-| core     | gm_stage, quad, bias and REQ (10 ohm from CT2 to VEE) |
+| gm_stage | four npn13G2 (Nx = 1) in parallel a side at 2.5 mA, 5 ohm emitter resistors, 2 kohm base resistors from VBG, 7 fF cross-coupled neutralization, four dummies |
+| xfmr     | 216 pH primary and 132 pH secondary (differential), k = 0.7 half to half, 15 pH and 1.4 fF leads to the core's ports |
+| quad     | four npn13G2 (Nx = 1), 1.3 kohm LO base resistors from VBQ, four dummies |
+| tia      | PMOS feeds (1 mA each), NMOS pair with rsil feedback resistors, output and input common-mode loops |
+| bias     | npn replica for VBG, trim legs, VBP reference at the feeds' own VSD, VBN and VCM, start-up pull-down, power-down switches |
+| core     | gm_stage, quad, bias and REQ (10 ohm from CT2 to VEE), drawn |
 | reimix   | core, xfmr and tia |
+
+The drawn core measures 137 um by 277 um (37,936 um2). The gm pair is drawn common-centroid in two crossed rows with a dummy at each end, and the quad as a cross-quad with dummies, symmetric about the RF and LO axes. The RF, LO, C1P/C1N and S1/S2 lines run on Metal5 and TopMetal1. The ports to the transformer are on the top edge, those to the TIA on the right and the bias pins on the bottom. The layout is shown in the following figure, made by `make layout-png`.
+
+![Drawn core](doc/layout.png)
+
+Magic extracts every gate stripe of a drawn MOS as a device of its own, which made a mixer transient five times slower than the schematic. `make extract` therefore merges the parallel fingers of each MOS back into one multi-finger device (`layout/reduce.py`), keeps every npn13G2 apart for its own mismatch draw, and keeps all of Magic's capacitors. The mixer configuration names that netlist as the core's extraction, and signoff matches it against the schematic before every run.
 
 ## 2. Pins
 
