@@ -138,7 +138,7 @@ the entry names another run.
      - Bench ``wakeup`` (row wakeup_time, slow_hot). ``make wakeup`` runs
        every corner (``doc/wakeup.rst``). ``doc/cpu_time.rst`` gives each
        bench's CPU time.
-     - slow_hot; the other corners once on the schematic core
+     - slow_hot; every corner once (doc/wakeup.rst), fast_cold failed
    * - R10
      - The feeds delivered 1.88 mA at slow_hot, so even a perfect loop left
        the quad 6% short.

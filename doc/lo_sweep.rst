@@ -34,3 +34,16 @@ the measurement window and the one 2 ns earlier, against the 5 mV that the
 measurement accepts, so the run gave no figures. The input common-mode loop
 settles slowest where the LO lift is largest. A longer settling time in the
 bench, or a faster loop, is needed before this point can be read.
+
+3. Second revision
+------------------
+
+``make lo-sweep`` was not run again after the TIA, the bias cell and the
+transformer were changed and the core was drawn, so the table above holds
+the first cut's figures. The 0 dBm point at slow_cold was run once by hand
+on the second revision's TIA and bias cell with the schematic core
+(``signoff sim`` of the conversion bench with ``--at plo=0``). It read a gain
+of 11.81 dB, and the IF common mode moved by 3.7 mV between windows, within
+the 5 mV that the measurement accepts. The quad current still moved by
+0.13 mA and XP and XN by 18 mV between the same windows, so the input
+common-mode loop had not settled there.

@@ -48,27 +48,32 @@ wake-up time, in any of these cases:
 3. Results
 ----------
 
-The bench was run once at each corner on the schematic, with
-``signoff sim CONFIG wakeup --corner CORNER`` and a copy of
-``signoff/reimix.toml`` that adds the wake-up bench and its row. Each run's
-time is the span from its deck being written to its log's last line, on a
-machine with no more than eight runs at once, which is close to its CPU
-time. The results are listed in the following table.
+The bench was run once at each corner with the extracted core, by
+``signoff sim signoff/reimix.toml wakeup --corner tt,slow_hot,slow_cold,fast_cold
+-j 4``, the four runs of ``make wakeup`` at once. Each run's time is the span
+from its deck being written to the last line of its figure script, with
+four runs on an 8-core machine, which is close to its CPU time. The results
+are listed in the following table.
 
 =========== ============== ================= ============== ==========
 Corner      Wake-up (ns)   Slowest signal    Quad (mA)      Run (min)
 =========== ============== ================= ============== ==========
-tt          24.98          quad current      2.068          14.8
-slow_hot    29.69          quad current      1.951          11.8
-slow_cold   28.94          VBP               1.975          12.2
-fast_cold   failed         quad current      2.153          23.1
+tt          26.28          quad current      2.066          9.2
+slow_hot    31.70          quad current      1.949          9.4
+slow_cold   31.16          VBP               1.972          10.3
+fast_cold   failed         .                 2.149          10.3
 =========== ============== ================= ============== ==========
 
-The bias lines (VBG, VBP, VBN and VCM) are within their bands 18 to 29 ns
-after the release. The quad current comes last at tt and slow_hot, because
-the feeds follow VBP and the input common-mode loop then settles VBQ.
-slow_hot is the slowest corner.
+The bias lines (VBG, VBN and VCM) are within their bands 11 to 24 ns after
+the release at slow_cold, and VBP last at 31 ns. The quad current comes last
+at tt and slow_hot, because the feeds follow VBP and the input common-mode
+loop then settles VBQ. slow_hot is the slowest corner, and CI runs the bench
+there alone (row wakeup_time).
 
-At fast_cold every signal settled by 21.1 ns, but the quad current ended at
-2.153 mA, 7.7% above 2.0 mA, so the run failed and gave no wake-up time.
-The feeds run 5 to 7% long there (bench ``tia_loop``). This is not mended.
+At fast_cold the quad current ended at 2.149 mA, 7.5% above 2.0 mA, so the
+run failed and gave no wake-up time. The feeds run 7% long there (bench
+``tia_loop``, row feed_accuracy in ``signoff/pending``). This is not mended.
+
+An earlier run of each corner with the schematic core, before the
+transformer was resized, gave 24.98, 29.69 and 28.94 ns at tt, slow_hot and
+slow_cold, and the same failure at fast_cold.

@@ -1,6 +1,6 @@
 # reimix
 
-reimix is a double-balanced 77 GHz downconversion mixer for the receive channel of an automotive radar on IHP SG13G2. It converts a 76 to 81 GHz RF input to an IF of 100 to 500 MHz with a -3 dBm LO, runs from a 1.2 V rail (1.14 to 1.26 V) over -40 to 125 C, and draws 13.4 mW at tt.
+reimix is a double-balanced 77 GHz downconversion mixer for the receive channel of an automotive radar on IHP SG13G2. It converts a 76 to 81 GHz RF input to an IF of 100 to 500 MHz with a -3 dBm LO, runs from a 1.2 V rail (1.14 to 1.26 V) over -40 to 125 C, and draws 14.1 mW at tt.
 
 ## 1. Design
 
@@ -53,59 +53,75 @@ The top-level pins of `reimix` are listed in the following table.
 
 ## 3. Results
 
-All figures below come from the schematic (transistors with estimated wire loads, no extracted layout yet) in one whole `signoff run signoff/reimix.toml` of this revision, at the nominal trim code. The bench that printed each figure is named. The corners are tt (1.20 V, 27 C), slow_hot (ss, 1.14 V, 125 C), slow_cold (ss, 1.14 V, -40 C) and fast_cold (ff, 1.26 V, -40 C), with the kit's worst- or best-case resistors, capacitors and HBTs.
+All figures below come from one run of `.ci/run` in a fresh clone of this revision, which ran `signoff run` on signoff/core.toml and signoff/reimix.toml, at the nominal trim code. Every bench of the mixer simulated the extracted core (capacitance only, with its parallel MOS fingers merged), while the transformer and the TIA were schematics with estimated wire loads. The bench that printed each figure is named. The corners are tt (1.20 V, 27 C), slow_hot (ss, 1.14 V, 125 C), slow_cold (ss, 1.14 V, -40 C) and fast_cold (ff, 1.26 V, -40 C), with the kit's worst- or best-case resistors, capacitors and HBTs.
+
+The figures at the four corners are listed in the following table.
 
 | Figure (bench) | Limit | tt | slow_hot | slow_cold | fast_cold |
 |----------------|-------|----|----------|-----------|-----------|
-| Conversion gain at 77 GHz, dB (conversion) | at least 6 | 13.27 | 9.22 | 14.60 | 15.99 |
-| Gain at -40 dBm less gain at -30 dBm, dB (conversion) | | 0.09 | 0.04 | 0.10 | 0.22 |
-| RF flatness, 76 to 81 GHz, dB (band) | at most 3 | 0.17 | 0.23 | 0.10 | 0.41 |
-| IF flatness, 100 to 500 MHz, dB (ifband) | at most 3 | 0.04 | 0.18 | 0.03 | 0.03 |
-| IF buffer phase margin, worst loop, deg (tia_loop) | at least 55 | 83.7 | 96.5 | 79.2 | 77.1 |
-| IF buffer transimpedance at 100 MHz, ohm (tia_loop) | | 168 | 163 | 197 | 163 |
-| DC power, mW (conversion) | at most 20 at tt | 13.35 | 11.94 | 12.26 | 14.81 |
-| Quad current with the LO running, mA (conversion) | | 1.90 | 1.74 | 1.92 | 1.87 |
-| gm-stage current per device, mA (conversion) | | 2.50 | 2.34 | 2.36 | 2.68 |
-| Worst trim code against the (6 + code)/10 law, % (conversion) | below 5, own check | 0.38 | 0.88 | 0.82 | 0.64 |
-| Supply current with PD asserted, uA (conversion) | below 10, own check | 0.06 | 0.83 | 0.004 | 0.04 |
+| Conversion gain at 77 GHz, dB (conversion) | at least 6 | 13.01 | 11.14 | 11.78 | 13.01 |
+| Gain at -40 dBm less gain at -30 dBm, dB (conversion) | | 0.09 | -0.11 | 0.03 | 0.36 |
+| RF flatness, 76 to 81 GHz, dB (band) | at most 3 | 0.40 | 1.10 | 0.82 | 0.14 |
+| IF flatness, 100 to 500 MHz, dB (ifband) | at most 3 | 0.19 | 0.47 | 0.24 | 0.07 |
+| IF buffer phase margin, worst loop, deg (tia_loop) | at least 55 | 73.5 | 78.4 | 74.2 | 70.2 |
+| IF buffer transimpedance at 100 MHz, ohm (tia_loop) | | 154 | 217 | 147 | 104 |
+| DC power, mW (conversion) | at most 20 at tt | 14.07 | 12.64 | 12.64 | 15.71 |
+| Quad current with the LO running, mA (conversion) | | 2.07 | 1.98 | 2.02 | 2.08 |
+| Feed current, both feeds, mA (conversion) | | 1.99 | 1.90 | 1.91 | 2.09 |
+| Worst feed against 1.0 mA, % (tia_loop) | below 5, own row | 1.4 | 5.9 | 5.0 | 7.2 |
+| gm-stage current per side, mA (conversion) | | 2.50 | 2.35 | 2.34 | 2.68 |
+| Worst trim code against the (6 + code)/10 law, % (conversion) | below 5, own row | 0.41 | 0.92 | 0.84 | 0.21 |
+| Supply current with PD asserted, uA (conversion) | below 10, own row | 0.03 | 0.40 | 0.002 | 0.04 |
+| Transformer transfer spread, 76 to 81 GHz, dB (xfmr) | at most 1, own row | 0.14 | 0.87 | 0.53 | 0.78 |
 
-The LO-to-RF isolation and the noise figure are taken where the specification sets them.
+The figures that are taken at one corner are listed in the following table.
 
 | Figure (bench) | Limit | Value |
 |----------------|-------|-------|
-| LO-to-RF isolation, worst of 30 mismatch samples at tt, dB (isolation) | at least 40 | 54.9 |
-| SSB noise figure at slow_hot, estimate from .noise, dB (noise) | at most 15, stretch 12 | 11.1 |
+| LO-to-RF isolation, worst of 30 mismatch samples at tt, dB (isolation) | at least 40 | 56.8 |
+| SSB noise figure at slow_hot, estimate from .noise, dB (noise) | at most 15, stretch 12 | 12.16 |
+| Wake-up from PD with the LO running at slow_hot, ns (wakeup) | at most 50, own row | 31.7 |
+| Input common-mode loop recovery from a 100 uA step at tt, ns (cmstep) | at most 5, own row | 4.55 |
+| gm-stage current per side of the core alone, mA (core_gm, signoff/core.toml) | 2.125 to 2.875, own row | 2.34 to 2.68 |
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis. It adds the RF path's .noise at 77 GHz into the collectors of a held-on switch pair (6.6 dB DSB at slow_hot), 3 dB for the image, and the IF buffer's .noise at 100 MHz referred to the input through the conversion gain measured in the same run. The feeds carry 42% of the IF buffer's noise power and the feedback resistors 38%.
+The core passes the kit's DRC deck with no error and matches its schematic in LVS (signoff/core.toml). Both planted faults are caught: the layout fault (one quad base on the other LO line) by LVS, and the circuit fault (the input common-mode loop's capacitor left out) by the phase-margin row.
 
-The phase margin and the transimpedance come from a block bench of the IF buffer with the quad, the transformer and the 0.5 pF load, whose bias lines are made by bench reference devices rather than the bias cell. Every loop is taken with the LO off and with one switch pair held on, and the worse is shown.
+The noise figure is an estimate, because ngspice has no periodic noise analysis. It adds the RF path's .noise at 77 GHz into the collectors of a held-on switch pair (7.97 dB DSB at slow_hot), 3 dB for the image, and the IF buffer's .noise at 100 MHz referred to the input through the conversion gain measured in the same run. The feeds carry 52% of the IF buffer's noise power and the feedback resistors 31%. The estimate misses the 12 dB stretch row by 0.16 dB, which gates nothing.
 
-No row of the specification holds the power-down current or the trim law, and signoff's goals bound only row figures. The conversion bench therefore fails at any corner where the supply current with PD asserted reaches 10 uA or a trim code misses its law by 5%, and `signoff/pending` records this under `powerdown_trim`. The bias cell's own bench (`make bias`) runs only by hand, because signoff runs no bench that no row uses.
+The phase margin and the transimpedance come from a block bench of the IF buffer with the quad, the transformer, the bias cell and the 0.5 pF load. Every loop is taken with the LO pins on the bench balun and with 1 pF to ground, each with the LO off and with one switch pair held on, and the worst is shown.
 
-The behavioural model, the drawn and extracted core, the planted faults and the datasheet are not built yet. They stand in `signoff/pending` with every row that is not met, and `signoff run` prints that list. The verdict is therefore SIGNOFF OPEN.
+The feeds miss 1.0 mA by more than 5% at slow_hot and fast_cold, so the row feed_accuracy stands in `signoff/pending`. The compression at fast_cold (0.36 dB) misses the design aim of 0.2 dB, which is no row. The crossed corners (doc/crossings.rst) show that the TIA's output common-mode loop loses its gain at ff, 1.14 V and 125 C with a switch pair held on. These and the behavioural model, its planted fault and the datasheet stand in `signoff/pending`, and `signoff run` prints that list. The verdict of signoff/reimix.toml is therefore SIGNOFF OPEN, and that of signoff/core.toml SIGNOFF PASS.
 
 ## 4. Use
 
-The sign-off tool `signoff` is needed, with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While any row or part stands in `signoff/pending`, the verdict is SIGNOFF OPEN.
+The sign-off tool `signoff` is needed, with ngspice, KLayout, Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. While any row or part stands in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
-Two commands do all the set-up on a fresh machine (Python packages numpy, scipy and pytest) and then run:
+The make targets are listed in the following table. Each does the set-up on a fresh machine (Python packages numpy, scipy and pytest) first.
 
-| Command     | What it does |
-|-------------|--------------|
-| `make tt`   | runs the conversion bench at tt and prints its figures |
-| `make test` | runs the pytest tests, prints `signoff/pending`, then runs the whole `signoff run signoff/reimix.toml` |
+| Command           | What it does |
+|-------------------|--------------|
+| `make layout`     | draws the core into build/gds/core.gds |
+| `make extract`    | extracts the core with signoff and merges its parallel MOS fingers into build/extracted/core_reduced.spice |
+| `make tt`         | runs the conversion bench at tt on the extracted core and prints its figures |
+| `make test`       | runs the pytest tests, draws and extracts the core, prints `signoff/pending`, then runs `signoff run` on signoff/core.toml and signoff/reimix.toml |
+| `make layout-png` | writes doc/layout.png |
+| `make wakeup`     | runs the wake-up bench at the four corners (doc/wakeup.rst) |
+| `make crossings`  | runs each block's shortest bench at the crossed corners (doc/crossings.rst) |
+| `make lo-sweep`   | runs the conversion bench at LO powers of -9, -6, -3 and 0 dBm at tt and slow_cold (doc/lo_sweep.rst) |
+| `make bias`       | runs the bias cell's own bench at the four corners |
 
-Two longer runs are make targets of their own. `make lo-sweep` runs the conversion bench at LO powers of -9, -6, -3 and 0 dBm at tt and slow_cold, and its results are recorded in `doc/lo_sweep.rst`. `make bias` runs the bias cell's own bench at the four corners.
-
-A whole run takes about 24 minutes of wall time and 177 minutes of CPU time on 8 cores. `doc/cpu_time.rst` gives the CPU time of each bench.
+`doc/cpu_time.rst` gives the CPU time of each bench in the whole run.
 
 ## 5. Files
+
+The folders of the repository are listed in the following table.
 
 | Folder    | Contents |
 |-----------|----------|
 | cells/    | one SPICE subcircuit a block |
-| benches/  | ngspice decks, and `sources.spice` with the bench baluns and control drives |
-| reimix/   | Python package: spectrum measurement (`spectrum.py`) and the benches' figures (`figures.py`) |
-| signoff/  | the sign-off configuration, the locked limits copy and the pending list |
-| tests/    | pytest tests and their own inputs under tests/cases |
-| doc/      | design review table, CPU time, and a note for each design failure under doc/notes |
+| layout/   | the core's klayout.db script (`core.py`), its picture script (`png.py`) and the parallel-finger reduction of its extraction (`reduce.py`) |
+| benches/  | ngspice decks, `sources.spice` with the bench baluns and control drives, and the crossed-corner configurations |
+| reimix/   | Python package: spectrum measurement (`spectrum.py`), the benches' figures (`figures.py`) and the wake-up figures (`wakeup.py`) |
+| signoff/  | the sign-off configurations of the core and the mixer, the locked limits copy and the pending list |
+| tests/    | pytest tests, their own inputs under tests/cases, and the planted faults under tests/faults |
+| doc/      | design review table, CPU time, wake-up, crossed corners, LO sweep, the layout picture, and a note for each design failure under doc/notes |
