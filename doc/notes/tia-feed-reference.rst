@@ -20,3 +20,16 @@ carry 0.994 mA at tt, 0.941 mA at slow_hot, 0.950 mA at slow_cold and 1.051
 mA at fast_cold with the LO off, and 1.6 to 2.1% more with a switch pair
 held on (bench ``tia_loop``). The 5% target is missed at slow_hot and
 fast_cold and is not mended in this revision.
+
+An operating point of the loop bench's bias cell and feeds at each corner
+(a copy of ``tia_loop`` that prints the device currents, extracted-core
+revision) splits the remaining error. The reference current through xmpd is
+100.1, 96.3, 96.6 and 104.7 uA at tt, slow_hot, slow_cold and fast_cold,
+while the IREF master carries 100 uA. The sink xmn1 has its drain at VBP
+(0.30 V at slow_hot, 0.53 V at fast_cold) against the master's 0.44 and
+0.38 V, so the 2 um mirror's output conductance moves the reference by -3.7%
+and +4.7%. The PMOS copy then adds -2.3% to +0.4%. A cascode on the sink, or
+the 4 um length that the mirror had before the wake-up changes, would take
+most of the NMOS part away. Both change the drawn bias cell, and neither is
+made in this revision, so row feed_accuracy stands in ``signoff/pending``
+after this one attempt.
