@@ -33,3 +33,16 @@ the 4 um length that the mirror had before the wake-up changes, would take
 most of the NMOS part away. Both change the drawn bias cell, and neither is
 made in this revision, so row feed_accuracy stands in ``signoff/pending``
 after this one attempt.
+
+Two more sizings of the NMOS mirror were tried in a copy of the bias cell
+with the same loop bench at the four corners (schematic bias cell, the
+committed cell unchanged). With every mirror device at l = 4 um, the
+reference fell to 94.0 uA at slow_hot and the worst feed error grew to 8.2%
+there, because the longer master's VGS rose to 0.53 V while the copy's drain
+stayed at 0.28 V. With every mirror device twice as wide at l = 2 um, the
+master's VGS fell to 0.33 V at fast_cold against the copy's 0.50 V, the
+reference rose to 108 uA and the worst error grew to 10.6% there. The copy's
+drain follows VBP over 0.28 to 0.53 V while the master's drain is its own
+VGS, so no sizing of the mirror alone holds both ends. The next step is a
+cascode that holds the sink's drain near the master's VGS, which changes the
+drawn bias cell.
