@@ -59,6 +59,12 @@ in ``signoff/pending``:
   switch pair held on. Its loop gain is -0.85 dB at 10 kHz, because the fast
   hot feeds and loads leave the common-mode sinks with almost no current, so
   ``tia_loop`` gives no phase margin there.
+  The TIA's loads were tried at 17 rather than 16 times the VBP reference in
+  a copy of the cell, with ``tia_loop`` at the four sign-off corners and the
+  five crossed ones. The loop then crossed at fast_hot_low, but lost its gain
+  the other way at slow_hot and slow_devices_fast_passives (-2.5 dB and
+  -0.55 dB at 10 kHz), so the sinks' range and not their share must change,
+  and the cell was left as it is.
 - The feeds miss 1.0 mA by more than 5% at four of the six crossed corners,
   as at slow_hot and fast_cold (row feed_accuracy).
 - The transformer's transfer spread is 1.02 dB at
