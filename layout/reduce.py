@@ -19,7 +19,7 @@ import sys
 from pathlib import Path
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
-GEOMETRY = ("w", "l", "ng", "as", "ad", "ps", "pd")
+SUMMED = ("w", "ng", "as", "ad", "ps", "pd")
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -75,7 +75,7 @@ def reduce_mos(instances):
         fingers = int(number(parameters.get("ng", "1")))
         if key not in groups:
             groups[key] = {"name": name, "nodes": nodes, "model": model,
-                           "parameters": dict(parameters), "sum": dict.fromkeys(GEOMETRY, 0.0)}
+                           "parameters": dict(parameters), "sum": dict.fromkeys(SUMMED, 0.0)}
         group = groups[key]
         swapped = drain != group["nodes"][0]
         total = group["sum"]
@@ -90,9 +90,8 @@ def reduce_mos(instances):
     for group in groups.values():
         parameters = group["parameters"]
         total = group["sum"]
-        parameters["ng"] = str(int(total["ng"]))
-        for key in ("w", "as", "ad", "ps", "pd"):
-            parameters[key] = spice(total[key])
+        for key in SUMMED:
+            parameters[key] = str(int(total[key])) if key == "ng" else spice(total[key])
         text = " ".join(f"{key}={value}" for key, value in parameters.items())
         lines.append(f"{group['name']} {' '.join(group['nodes'])} {group['model']} {text}")
     return lines
