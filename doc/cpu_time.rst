@@ -5,39 +5,37 @@ Simulation time
 ------------
 
 The figures below come from one run of ``.ci/run`` in a fresh clone of this
-revision, with an empty HOME, on an 8-core machine. signoff ran up to eight
-simulations at once, each with one ngspice thread. The run took 25.6 minutes
-of wall time and 138.3 minutes of CPU time (user and system time of the whole
+revision, with a copy of the shared folder beside it and an empty HOME, on an
+8-core machine with no other load. signoff ran up to eight simulations at
+once, each with one ngspice thread. The run took 26.2 minutes of wall time
+and 141.2 minutes of CPU time (user and system time of the whole
 ``.ci/run`` from ``time``), which covers the pytest tests, the layout, its
 extraction, DRC, LVS, both sign-off configurations and both planted faults.
-The budget is 150 CPU minutes and the aim 100, so the aim is missed by 38
+The budget is 150 CPU minutes and the aim 100, so the aim is missed by 41
 minutes. The first cut's run of the schematic alone took 177 CPU minutes.
 
 The time of each bench is listed in the following table. A run's time is the
 span from its deck being written to the last line of its log or figure
-script. For the eight conversion and band runs that started first, the six
-conversion runs of ``make crossings`` shared the eight cores for their first
-7.5 minutes, so those spans overstate the runs' CPU time by up to 1.75
-times. Every later run had a core of its own.
+script, which for a single-threaded run with a core of its own is close to
+its CPU time.
 
 =========== ====== ============ ========================
 Bench       Runs   Total (min)  Longest run (min)
 =========== ====== ============ ========================
-band        4      49.2         13.4 (slow_cold, shared)
-isolation   30     32.9         1.3
-conversion  4      30.0         8.0 (slow_cold, shared)
-ifband      4      17.3         4.7 (fast_cold)
-wakeup      1      8.1          8.1 (slow_hot)
-cmstep      1      3.5          3.5 (tt)
-noise       1      2.5          2.5 (slow_hot)
-tia_loop    4      0.8          0.25 (slow_hot)
+band        4      44.2         12.0 (slow_cold)
+isolation   30     35.8         1.4
+conversion  4      26.5         7.3 (fast_cold)
+ifband      4      15.5         4.2 (fast_cold)
+wakeup      1      9.6          9.6 (slow_hot)
+cmstep      1      4.0          4.0 (tt)
+noise       1      2.4          2.4 (slow_hot)
+tia_loop    4      0.8          0.24 (slow_hot)
 xfmr        4      0.1          0.02
 =========== ====== ============ ========================
 
-The spans add up to 144 minutes, more than the CPU time of the whole run,
-because of the shared start. The core's own configuration took 40 s (DRC
-17 s, LVS and extraction 6 s, its row 11 s, its layout fault 8 s), and the
-TIA fault's four loop runs 14 s.
+The spans add up to 138.8 minutes. The core's own configuration took about
+35 s (DRC 14 s, LVS and extraction 6 s, its row 7 s, its layout fault 8 s),
+and the TIA fault's four loop runs 18 s.
 
 2. Levers
 ---------
@@ -63,6 +61,5 @@ doc/notes/bench-stepped-sources.rst).
 3. Longest run
 --------------
 
-The longest single run is ``band`` at slow_cold, 13.4 minutes of span while
-it shared the cores, for one 54 ns transient. The longest run that had a core
-of its own is ``wakeup`` at slow_hot, 8.1 minutes for 60 ns.
+The longest single run is ``band`` at slow_cold, 12.0 minutes for one 54 ns
+transient.

@@ -53,7 +53,7 @@ The top-level pins of `reimix` are listed in the following table.
 
 ## 3. Results
 
-All figures below come from one run of `.ci/run` in a fresh clone of this revision, which ran `signoff run` on signoff/core.toml and signoff/reimix.toml, at the nominal trim code. Every bench of the mixer simulated the extracted core (capacitance only, with its parallel MOS fingers merged), while the transformer and the TIA were schematics with estimated wire loads. The bench that printed each figure is named. The corners are tt (1.20 V, 27 C), slow_hot (ss, 1.14 V, 125 C), slow_cold (ss, 1.14 V, -40 C) and fast_cold (ff, 1.26 V, -40 C), with the kit's worst- or best-case resistors, capacitors and HBTs.
+All figures below come from one run of `.ci/run` in a fresh clone of this revision (the last of two, which gave the same figures), which ran `signoff run` on signoff/core.toml and signoff/reimix.toml, at the nominal trim code. Every bench of the mixer simulated the extracted core (capacitance only, with its parallel MOS fingers merged), while the transformer and the TIA were schematics with estimated wire loads. The bench that printed each figure is named. The corners are tt (1.20 V, 27 C), slow_hot (ss, 1.14 V, 125 C), slow_cold (ss, 1.14 V, -40 C) and fast_cold (ff, 1.26 V, -40 C), with the kit's worst- or best-case resistors, capacitors and HBTs.
 
 The figures at the four corners are listed in the following table.
 
