@@ -38,7 +38,10 @@ option numdgt=12
 
 * The window is 77 LO periods from 5 ns, when the leakage is within 0.2 dB
 * of its value at 11 ns, and the drift check takes the 77 periods before it.
-tran 0.35p 6.002n 0 0.35p
+* The step limit is 0.5 ps here, not 0.35 ps as in the gain benches, because
+* the leakage moved by at most 0.12 dB with it while the gain would move by
+* 0.15 to 0.29 dB.
+tran 0.5p 6.002n 0 0.5p
 wrdata isolation.txt v(rfi)
 .endc
 .end
