@@ -95,5 +95,37 @@ crossings: setup extract
 	  --out build/signoff/crossings_core || status=1; \
 	exit $$status
 
+# ---------------------------------------------------------------------------
+# Model and transistor records, doc/records.rst
+# ---------------------------------------------------------------------------
+# Both corners run at once, each in its own folder. Every record is copied
+# again or removed, so that doc/records never keeps a table of an older run.
+RECORD_CORNERS := tt slow_hot
+RECORD_TABLES  := rf_power lo_power rf_frequency if_frequency noise
+
+.PHONY: records plots
+
+records: setup extract
+	mkdir -p build/records doc/records
+	status=0; pids=""; \
+	for corner in $(RECORD_CORNERS); do \
+	  signoff sim benches/records.toml records --corner $$corner --out build/records/$$corner \
+	    > build/records/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(RECORD_CORNERS); do \
+	  cat build/records/$$corner.log; \
+	  for table in $(RECORD_TABLES); do \
+	    source=build/records/$$corner/spec/records/$$corner/$$table.csv; \
+	    rm -f doc/records/$${corner}_$$table.csv; \
+	    if [ -f $$source ]; then cp $$source doc/records/$${corner}_$$table.csv; \
+	    else echo "missing: $$source"; status=1; fi; \
+	  done; \
+	done; exit $$status
+
+plots:
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) -m reimix.plots
+
 clean:
 	rm -rf build

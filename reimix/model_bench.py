@@ -124,40 +124,70 @@ class Runner:
         self.init = spiceinit()
         self.cpu_seconds = {}
 
-    def run(self, block, outputs):
-        """Wrap and run benches/model/BLOCK.sp in its own folder, return the folder."""
+    def run(self, block, outputs, parameters=None, name=None):
+        """Wrap and run benches/model/BLOCK.sp in its own folder, return the folder.
+
+        parameters replace values on the deck's own .param lines, and name
+        gives the run a folder other than the block's.
+        """
         deck = DECKS / f"{block}.sp"
         if not deck.is_file():
             raise BenchError(f"{deck}: no such deck")
+        text = deck.read_text()
+        title = f"reimix model bench, {block} at {self.corner}"
+        if parameters:
+            text = set_parameters(text, parameters, deck)
+            title += ", " + " ".join(f"{key}={value:.12g}" for key, value in parameters.items())
 
         # A fresh folder, so that no output of an earlier run can stand in.
-        folder = self.folder / block
+        name = name or block
+        folder = self.folder / name
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
         (folder / ".spiceinit").write_text(self.init)
         (folder / "deck.sp").write_text(
-            f"reimix model bench, {block} at {self.corner}\n"
+            f"{title}\n"
             f".include {self.header}\n"
             f".include {self.netlist}\n"
             f".include {SOURCES}\n\n"
-            + deck.read_text())
+            + text)
 
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(folder / "run.log", "w") as log:
             status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
                                     stdout=log, stderr=subprocess.STDOUT).returncode
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu_seconds[block] = (after.ru_utime - before.ru_utime
-                                   + after.ru_stime - before.ru_stime)
+        self.cpu_seconds[name] = (after.ru_utime - before.ru_utime
+                                  + after.ru_stime - before.ru_stime)
 
         if status != 0:
-            raise BenchError(f"{block}: ngspice exited with status {status} ({folder / 'run.log'})")
+            raise BenchError(f"{name}: ngspice exited with status {status} ({folder / 'run.log'})")
         check_log(folder / "run.log")
-        for name in outputs:
-            if not (folder / name).is_file():
-                raise BenchError(f"{block}: ngspice wrote no {name} ({folder / 'run.log'})")
+        for output in outputs:
+            if not (folder / output).is_file():
+                raise BenchError(f"{name}: ngspice wrote no {output} ({folder / 'run.log'})")
         return folder
+
+
+def set_parameters(text, parameters, deck="deck"):
+    """The deck with the given values on its .param lines, each name exactly once."""
+    lines = text.splitlines(keepends=True)
+    for key, value in parameters.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"{deck}: parameter {key} is not a finite number: {value!r}")
+        pattern = re.compile(rf"(?<![\w{{]){re.escape(key)}\s*=\s*(\{{[^}}]*\}}|[^\s{{}}]+)",
+                             re.IGNORECASE)
+        found = 0
+        for index, line in enumerate(lines):
+            if not line.lstrip().lower().startswith(".param"):
+                continue
+            line, count = pattern.subn(f"{key}={value:.12g}", line)
+            lines[index] = line
+            found += count
+        if found != 1:
+            raise BenchError(f"{deck}: {found} .param values named {key}, expected one")
+    return "".join(lines)
 
 
 def check_log(path):

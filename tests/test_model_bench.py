@@ -309,6 +309,64 @@ def test_runner_clears_an_earlier_output(runner, monkeypatch):
         runner.run("xfmr", ["xfmr_ac.txt"])
 
 
+def test_runner_sets_parameters_in_a_folder_of_its_own(runner, monkeypatch):
+    monkeypatch.setattr(model_bench.subprocess, "run", fake_ngspice(0, ["conversion.txt"]))
+
+    folder = runner.run("conversion", ["conversion.txt"], {"prf": -16}, "conversion_-16dbm")
+
+    deck = (folder / "deck.sp").read_text()
+    assert folder.name == "conversion_-16dbm"
+    assert deck.splitlines()[0] == "reimix model bench, conversion at tt, prf=-16"
+    assert ".param frf=77e9  flo=76.9e9  prf=-16  plo=-3\n" in deck
+    assert runner.cpu_seconds.keys() == {"conversion_-16dbm"}
+
+
+# ---------------------------------------------------------------------------
+# Deck parameters
+# ---------------------------------------------------------------------------
+
+DECK = """* conversion
+.param frf=77e9  flo=76.9e9  prf=-30  plo=-3
+.param arf={sqrt(0.8*10**(prf/10))}
+.csparam prf={prf}
+vrf rfs 0 dc 0 sin(0 {arf} {frf})
+"""
+
+
+def test_parameters_replace_their_values_alone():
+    text = model_bench.set_parameters(DECK, {"prf": -24, "flo": 76e9})
+
+    lines = text.splitlines()
+    assert lines[1] == ".param frf=77e9  flo=76000000000  prf=-24  plo=-3"
+    assert lines[2:] == DECK.splitlines()[2:]
+
+
+def test_braced_parameter_is_replaced_whole():
+    text = model_bench.set_parameters(DECK, {"arf": 0.1})
+
+    assert text.splitlines()[2] == ".param arf=0.1"
+
+
+def test_unknown_parameter_fails():
+    with pytest.raises(BenchError, match="0 .param values named f_noise"):
+        model_bench.set_parameters(DECK, {"f_noise": 70e9})
+
+
+def test_parameter_that_is_not_a_number_fails():
+    with pytest.raises(BenchError, match="prf is not a finite number"):
+        model_bench.set_parameters(DECK, {"prf": math.nan})
+
+
+def test_decks_hold_the_parameters_of_the_records():
+    for block, names in (("conversion", ["prf"]), ("eta", ["plo"]),
+                         ("gm", ["rf_start", "rf_stop", "rf_points"]),
+                         ("xfmr", ["rf_start", "rf_stop", "rf_points"]),
+                         ("tia", ["if_start", "if_stop", "if_per_decade"]),
+                         ("noise", ["f_noise"])):
+        text = (model_bench.DECKS / f"{block}.sp").read_text()
+        model_bench.set_parameters(text, {name: 1 for name in names}, block)
+
+
 def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
 

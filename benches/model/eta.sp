@@ -3,8 +3,8 @@
 * ===========================================================================
 
 * Open-circuit amplitude of a 100 ohm source: A = sqrt(8 R P)
-.param fdrive=77e9  flo=76e9  idrive=100u
-.param alo={sqrt(0.8*10**(-3/10))}
+.param fdrive=77e9  flo=76e9  idrive=100u  plo=-3
+.param alo={sqrt(0.8*10**(plo/10))}
 
 * ---------------------------------------------------------------------------
 * Supplies, controls and ports

@@ -2,7 +2,11 @@
 * gm.sp: gm-stage transconductance and large-signal curve
 * ===========================================================================
 
-.param frf=77e9
+* AC sweep, one point at f_rf unless the runner sets a band
+.param rf_start=77e9  rf_stop=77e9  rf_points=1
+.csparam rf_start={rf_start}
+.csparam rf_stop={rf_stop}
+.csparam rf_points={rf_points}
 
 * ---------------------------------------------------------------------------
 * Supplies and controls
@@ -44,14 +48,15 @@ set wr_vecnames
 option numdgt=12
 
 * ---------------------------------------------------------------------------
-* Small signal at f_rf
+* Small signal at f_rf or over a band
 * ---------------------------------------------------------------------------
-ac lin 1 77e9 77e9
+ac lin $&rf_points $&rf_start $&rf_stop
 let v_pins = v(rfp) - v(rfn)
 let i_side = (i(vc1p) - i(vc1n)) / 2
 let g_m_s = mag(i_side / v_pins)
 let input_ratio = mag(v_pins)
 print g_m_s input_ratio > gm_ac.txt
+wrdata gm_sweep.txt g_m_s input_ratio
 destroy all
 
 * ---------------------------------------------------------------------------

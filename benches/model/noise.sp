@@ -2,6 +2,10 @@
 * noise.sp: RF path and IF buffer noise from .noise, one pair on
 * ===========================================================================
 
+* RF frequency of the noise point
+.param f_noise=77e9
+.csparam f_noise={f_noise}
+
 * ---------------------------------------------------------------------------
 * Supplies, controls and ports
 * ---------------------------------------------------------------------------
@@ -37,7 +41,7 @@ cload    IFP    IFN    0.5p
 option numdgt=12
 
 * RF path into the held-on pair's collectors
-noise v(xp, xn) vrf lin 1 77e9 77e9 1
+noise v(xp, xn) vrf lin 1 $&f_noise $&f_noise 1
 print all > noise_rf.txt
 destroy all
 

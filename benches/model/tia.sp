@@ -2,6 +2,12 @@
 * tia.sp: IF buffer transimpedance and DC transfer, one pair on
 * ===========================================================================
 
+* AC sweep, one point at f_if unless the runner sets a band
+.param if_start=100e6  if_stop=100e6  if_per_decade=1
+.csparam if_start={if_start}
+.csparam if_stop={if_stop}
+.csparam if_per_decade={if_per_decade}
+
 * ---------------------------------------------------------------------------
 * Supplies, controls and ports
 * ---------------------------------------------------------------------------
@@ -42,11 +48,12 @@ set wr_vecnames
 option numdgt=12
 
 * ---------------------------------------------------------------------------
-* Transimpedance at f_if
+* Transimpedance at f_if or over a band
 * ---------------------------------------------------------------------------
-ac lin 1 100e6 100e6
+ac dec $&if_per_decade $&if_start $&if_stop
 let z_t_ohm = mag(v(ifp) - v(ifn))
 print z_t_ohm > tia_ac.txt
+wrdata tia_sweep.txt z_t_ohm
 destroy all
 
 * ---------------------------------------------------------------------------

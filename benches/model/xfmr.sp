@@ -2,6 +2,12 @@
 * xfmr.sp: transformer current transfer into the quad at f_rf
 * ===========================================================================
 
+* AC sweep, one point at f_rf unless the runner sets a band
+.param rf_start=77e9  rf_stop=77e9  rf_points=1
+.csparam rf_start={rf_start}
+.csparam rf_stop={rf_stop}
+.csparam rf_points={rf_points}
+
 * ---------------------------------------------------------------------------
 * Supplies, controls and ports
 * ---------------------------------------------------------------------------
@@ -39,12 +45,15 @@ cload    IFP    IFN    0.5p
 .save i(l.xxfmr.l2a) i(l.xxfmr.l2b)
 
 .control
+set wr_singlescale
+set wr_vecnames
 option numdgt=12
 
 * The secondary current enters the quad at S1 against l2a's direction and at
 * S2 along l2b's.
-ac lin 1 77e9 77e9
+ac lin $&rf_points $&rf_start $&rf_stop
 let t = mag(-i(l.xxfmr.l2a) - i(l.xxfmr.l2b)) / 2
 print t > xfmr_ac.txt
+wrdata xfmr_sweep.txt t
 .endc
 .end
