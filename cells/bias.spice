@@ -8,24 +8,35 @@
 * Reference mirror
 * ---------------------------------------------------------------------------
 * IREF is the cell's only bias, so it has no second state and needs no
-* start-up circuit. One 4u/2u finger carries 12.5 uA.
-xmn0   sink0         IREF          VEE           VEE           sg13_lv_nmos  w=32u  l=2u    ng=8  as=10.88p ad=10.88p ps=69.44u pd=69.44u
-xmn1   sink1         IREF          VEE           VEE           sg13_lv_nmos  w=32u  l=2u    ng=8  as=10.88p ad=10.88p ps=69.44u pd=69.44u
-xmn2   sink2         IREF          VEE           VEE           sg13_lv_nmos  w=80u  l=2u    ng=20 as=27.2p  ad=27.2p  ps=173.6u pd=173.6u
-xmn3   sink3         IREF          VEE           VEE           sg13_lv_nmos  w=16u  l=2u    ng=4  as=5.44p  ad=5.44p  ps=34.72u pd=34.72u
-xmn4   sink4         IREF          VEE           VEE           sg13_lv_nmos  w=16u  l=2u    ng=4  as=5.44p  ad=5.44p  ps=34.72u pd=34.72u
+* start-up circuit. One 4u/2u finger carries 6.25 uA, low enough for the
+* master to saturate near 0.2 V and leave the copy under VBP room for its
+* cascode at slow_hot.
+xmn0   sink0         mirror_gate   VEE           VEE           sg13_lv_nmos  w=64u  l=2u    ng=16 as=21.76p ad=21.76p ps=138.9u pd=138.9u
+xmn1   sink1         mirror_gate   VEE           VEE           sg13_lv_nmos  w=64u  l=2u    ng=16 as=21.76p ad=21.76p ps=138.9u pd=138.9u
+xmn2   sink2         mirror_gate   VEE           VEE           sg13_lv_nmos  w=160u l=2u    ng=40 as=54.4p  ad=54.4p  ps=347.2u pd=347.2u
+xmn3   sink3         mirror_gate   VEE           VEE           sg13_lv_nmos  w=32u  l=2u    ng=8  as=10.88p ad=10.88p ps=69.44u pd=69.44u
+xmn4   sink4         mirror_gate   VEE           VEE           sg13_lv_nmos  w=32u  l=2u    ng=8  as=10.88p ad=10.88p ps=69.44u pd=69.44u
 
-* IREF keeps its master in power-down, and the copies are cut at their
-* drains. A copy cut at its source pulls IREF down by its gate charge when
-* it closes, and the mirror then takes 25 ns to recover at slow_cold.
-xsn0   IREF          VCC           sink0         VEE           sg13_lv_nmos  w=8u   l=0.13u ng=2  as=2.72p  ad=1.36p  ps=17.4u  pd=8.68u
-xsn1   VBP           pd_bar        sink1         VEE           sg13_lv_nmos  w=8u   l=0.13u ng=2  as=2.72p  ad=1.36p  ps=17.4u  pd=8.68u
-xsn2   replica_gate  pd_bar        sink2         VEE           sg13_lv_nmos  w=20u  l=0.13u ng=4  as=5.44p  ad=4.08p  ps=38.7u  pd=26u
-xsn3   vbn_gate      pd_bar        sink3         VEE           sg13_lv_nmos  w=4u   l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-xsn4   vbp_cascode   pd_bar        sink4         VEE           sg13_lv_nmos  w=4u   l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+* Low-voltage cascodes hold every sink at the master's VDS, because VBP
+* runs from 0.28 V at slow_hot to 0.54 V at fast_cold. xmsh lifts IREF,
+* the cascode gate, one VGS above the mirror gate. That VGS, 0.29 V at
+* fast_hot_low to 0.48 V at slow_cold, keeps both the master's cascode and
+* the copy under VBP saturated.
+xmsh   IREF          IREF          mirror_gate   VEE           sg13_lv_nmos  w=32u  l=0.5u  ng=8  as=10.88p ad=10.88p ps=69.44u pd=69.44u
+xmc0   mirror_gate   IREF          sink0         VEE           sg13_lv_nmos  w=32u  l=0.13u ng=8  as=6.8p   ad=5.44p  ps=43.4u  pd=34.72u
 
-* trip current of the start-up pull-down
-xmn5   kick_sense    IREF          VEE           VEE           sg13_lv_nmos  w=4u   l=2u    ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+* The copies' cascodes are the power-down switches. Their gate is pulled to
+* VEE in power-down, so the sinks are cut at their drains and IREF keeps
+* its master.
+xmc1   VBP           cascode_gate  sink1         VEE           sg13_lv_nmos  w=32u  l=0.13u ng=8  as=6.8p   ad=5.44p  ps=43.4u  pd=34.72u
+xmc2   replica_gate  cascode_gate  sink2         VEE           sg13_lv_nmos  w=80u  l=0.13u ng=20 as=14.96p ad=13.6p  ps=95.48u pd=86.8u
+xmc3   vbn_gate      cascode_gate  sink3         VEE           sg13_lv_nmos  w=16u  l=0.13u ng=4  as=4.08p  ad=2.72p  ps=26.04u pd=17.36u
+xmc4   vbp_cascode   cascode_gate  sink4         VEE           sg13_lv_nmos  w=16u  l=0.13u ng=4  as=4.08p  ad=2.72p  ps=26.04u pd=17.36u
+
+* Trip current of the start-up pull-down. Its cascode stays on in
+* power-down, as the master's does, so that kick_sense starts low.
+xmn5   sink5         mirror_gate   VEE           VEE           sg13_lv_nmos  w=8u   l=2u    ng=2  as=2.72p  ad=2.72p  ps=17.36u pd=17.36u
+xmc5   kick_sense    IREF          sink5         VEE           sg13_lv_nmos  w=4u   l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 
 * ---------------------------------------------------------------------------
 * VBN source
@@ -61,10 +72,8 @@ xccm   VCM           VCC                                       cap_cmim      w=1
 * One 80u/2u unit carries 60 uA, so code 4 puts 10 units (600 uA) into the
 * replica. Wide long devices stay saturated with VCC - VBG near 0.2 V. The
 * master is four units at 250 uA, for the gm that settles replica_gate after
-* power-down, and 5% wider than four units to centre the gm current over
-* corners, because the feed sink and the gm pair's higher VCE raise it most
-* at fast_cold.
-xmpr   replica_gate  replica_gate  source_master VCC           sg13_lv_pmos  w=336u l=2u    ng=32 as=114.2p ad=114.2p ps=693.8u pd=693.8u
+* power-down.
+xmpr   replica_gate  replica_gate  source_master VCC           sg13_lv_pmos  w=320u l=2u    ng=32 as=108.8p ad=108.8p ps=661.8u pd=661.8u
 xmpb   VBG           replica_gate  source_base   VCC           sg13_lv_pmos  w=480u l=2u    ng=48 as=163.2p ad=163.2p ps=992.6u pd=992.6u
 xmpt0  VBG           replica_gate  source0       VCC           sg13_lv_pmos  w=80u  l=2u    ng=8  as=27.2p  ad=27.2p  ps=165.4u pd=165.4u
 xmpt1  VBG           replica_gate  source1       VCC           sg13_lv_pmos  w=160u l=2u    ng=16 as=54.4p  ad=54.4p  ps=330.9u pd=330.9u
@@ -121,6 +130,10 @@ xcbg   VBG           VEE                                       cap_cmim      w=2
 * ---------------------------------------------------------------------------
 xpip   pd_bar        PD            VCC           VCC           sg13_lv_pmos  w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xpin   pd_bar        PD            VEE           VEE           sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+
+* The cascode gate inverter runs from IREF, which is the gate's level.
+xscp   cascode_gate  PD            IREF          VCC           sg13_lv_pmos  w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xscn   cascode_gate  PD            VEE           VEE           sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 
 * IREF keeps its path to VEE, so the bench source never opens
 xsbg   VBG           PD            VEE           VEE           sg13_lv_nmos  w=2u   l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u

@@ -48,32 +48,34 @@ wake-up time, in any of these cases:
 3. Results
 ----------
 
-The bench was run once at each corner with the extracted core, by
-``signoff sim signoff/reimix.toml wakeup --corner tt,slow_hot,slow_cold,fast_cold
--j 4``, the four runs of ``make wakeup`` at once. Each run's time is the span
-from its deck being written to the last line of its figure script, with
-four runs on an 8-core machine, which is close to its CPU time. The results
-are listed in the following table.
+The bench was run once at each corner with the extracted core of the
+cascoded reference mirror (doc/notes/tia-feed-reference.rst), by the four
+commands of ``make wakeup`` started at once (``signoff sim
+signoff/reimix.toml wakeup --corner CORNER --out
+build/signoff/wakeup_CORNER``). Each run's time is the span from its deck
+being written to the last line of its figure script. Nine other
+simulations shared the 8-core machine, so these spans are longer than the
+runs' CPU time. The results are listed in the following table.
 
 =========== ============== ================= ============== ==========
 Corner      Wake-up (ns)   Slowest signal    Quad (mA)      Run (min)
 =========== ============== ================= ============== ==========
-tt          26.28          quad current      2.066          9.2
-slow_hot    31.70          quad current      1.949          9.4
-slow_cold   31.16          VBP               1.972          10.3
-fast_cold   failed         .                 2.149          10.3
+tt          31.51          XP, XN common     2.068          13.5
+slow_hot    35.88          quad current      2.018          12.8
+slow_cold   35.69          VBP               2.034          14.2
+fast_cold   29.01          quad current      2.053          14.7
 =========== ============== ================= ============== ==========
 
-The bias lines (VBG, VBN and VCM) are within their bands 11 to 24 ns after
-the release at slow_cold, and VBP last at 31 ns. The quad current comes last
-at tt and slow_hot, because the feeds follow VBP and the input common-mode
-loop then settles VBQ. slow_hot is the slowest corner, and CI runs the bench
-there alone (row wakeup_time).
+The bias lines VBG and VBN are within their bands 10 to 22 ns after the
+release, and VBP and VCM by 36 ns. The quad current and the XP and XN
+common mode come last at tt, slow_hot and fast_cold, because the feeds
+follow VBP and the input common-mode loop then settles VBQ. slow_hot is the
+slowest corner by 0.2 ns, and CI runs the bench there alone (row
+wakeup_time).
 
-At fast_cold the quad current ended at 2.149 mA, 7.5% above 2.0 mA, so the
-run failed and gave no wake-up time. The feeds run 7% long there (bench
-``tia_loop``, row feed_accuracy in ``signoff/pending``). This is not mended.
-
-An earlier run of each corner with the schematic core, before the
-transformer was resized, gave 24.98, 29.69 and 28.94 ns at tt, slow_hot and
-slow_cold, and the same failure at fast_cold.
+The previous revision of the mirror woke in 26.28, 31.70 and 31.16 ns at
+tt, slow_hot and slow_cold, and failed at fast_cold, where the quad current
+ended 7.5% above 2.0 mA because the feeds ran 7% long. The cascoded mirror
+wakes 4 to 5 ns later at those three corners, and the cause of the delay
+was not isolated. Its quad current now ends within 3.4% of 2.0 mA at every
+corner.

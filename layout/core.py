@@ -201,20 +201,28 @@ BIAS_ROWS = [
         ("xcbg", "cmim", {"w": "26u", "l": "26u"}, 62, {"top": "VBG", "bottom": "VEE"}),
     ]),
     ("mirror", "ptap", [
-        ("xmn0", "nmos", {"w": "32u", "l": "2u", "ng": "8"}, 1, {"d": "sink0", "g": "IREF", "s": "VEE"}),
-        ("xsn0", "nmos", {"w": "8u", "l": "0.13u", "ng": "2"}, 23, {"d": "IREF", "g": "VCC", "s": "sink0"}),
-        ("xmn1", "nmos", {"w": "32u", "l": "2u", "ng": "8"}, 27, {"d": "sink1", "g": "IREF", "s": "VEE"}),
-        ("xsn1", "nmos", {"w": "8u", "l": "0.13u", "ng": "2"}, 49, {"d": "VBP", "g": "pd_bar", "s": "sink1"}),
-        ("xmn3", "nmos", {"w": "16u", "l": "2u", "ng": "4"}, 53, {"d": "sink3", "g": "IREF", "s": "VEE"}),
-        ("xsn3", "nmos", {"w": "4u", "l": "0.13u", "ng": "1"}, 65.5, {"d": "vbn_gate", "g": "pd_bar", "s": "sink3"}),
-        ("xmn5", "nmos", {"w": "4u", "l": "2u", "ng": "1"}, 69, {"d": "kick_sense", "g": "IREF", "s": "VEE"}),
+        ("xmn0", "nmos", {"w": "64u", "l": "2u", "ng": "16"}, 1, {"d": "sink0", "g": "mirror_gate", "s": "VEE"}),
+        ("xmc0", "nmos", {"w": "32u", "l": "0.13u", "ng": "8"}, 42, {"d": "mirror_gate", "g": "IREF", "s": "sink0"}),
+        ("xmsh", "nmos", {"w": "32u", "l": "0.5u", "ng": "8"}, 52, {"d": "IREF", "g": "IREF", "s": "mirror_gate"}),
+        ("xmn5", "nmos", {"w": "8u", "l": "2u", "ng": "2"}, 66, {"d": "sink5", "g": "mirror_gate", "s": "VEE"}),
+        ("xmc5", "nmos", {"w": "4u", "l": "0.13u", "ng": "1"}, 74, {"d": "kick_sense", "g": "IREF", "s": "sink5"}),
+        ("xscn", "nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}, 79, {"d": "cascode_gate", "g": "PD", "s": "VEE"}),
+    ]),
+    ("copies", "ptap", [
+        ("xmn1", "nmos", {"w": "64u", "l": "2u", "ng": "16"}, 1, {"d": "sink1", "g": "mirror_gate", "s": "VEE"}),
+        ("xmc1", "nmos", {"w": "32u", "l": "0.13u", "ng": "8"}, 42, {"d": "VBP", "g": "cascode_gate", "s": "sink1"}),
+        ("xmn3", "nmos", {"w": "32u", "l": "2u", "ng": "8"}, 52, {"d": "sink3", "g": "mirror_gate", "s": "VEE"}),
+        ("xmc3", "nmos", {"w": "16u", "l": "0.13u", "ng": "4"}, 74, {"d": "vbn_gate", "g": "cascode_gate", "s": "sink3"}),
     ]),
     ("sinks", "ptap", [
-        ("xmn2", "nmos", {"w": "80u", "l": "2u", "ng": "20"}, 1, {"d": "sink2", "g": "IREF", "s": "VEE"}),
-        ("xsn2", "nmos", {"w": "20u", "l": "0.13u", "ng": "4"}, 51.5, {"d": "replica_gate", "g": "pd_bar", "s": "sink2"}),
-        ("xmn4", "nmos", {"w": "16u", "l": "2u", "ng": "4"}, 56.5, {"d": "sink4", "g": "IREF", "s": "VEE"}),
-        ("xsn4", "nmos", {"w": "4u", "l": "0.13u", "ng": "1"}, 69, {"d": "vbp_cascode", "g": "pd_bar", "s": "sink4"}),
-        ("xks", "nmos", {"w": "20u", "l": "0.13u", "ng": "4"}, 72.5, {"d": "kick_drain", "g": "pd_bar", "s": "VEE"}),
+        ("xmn2_a", "nmos", {"w": "80u", "l": "2u", "ng": "20"}, 1, {"d": "sink2", "g": "mirror_gate", "s": "VEE"}),
+        ("xmn4", "nmos", {"w": "32u", "l": "2u", "ng": "8"}, 52, {"d": "sink4", "g": "mirror_gate", "s": "VEE"}),
+        ("xmc4", "nmos", {"w": "16u", "l": "0.13u", "ng": "4"}, 74, {"d": "vbp_cascode", "g": "cascode_gate", "s": "sink4"}),
+    ]),
+    ("replica_sinks", "ptap", [
+        ("xmn2_b", "nmos", {"w": "80u", "l": "2u", "ng": "20"}, 1, {"d": "sink2", "g": "mirror_gate", "s": "VEE"}),
+        ("xmc2", "nmos", {"w": "80u", "l": "0.13u", "ng": "20"}, 52, {"d": "replica_gate", "g": "cascode_gate", "s": "sink2"}),
+        ("xks", "nmos", {"w": "20u", "l": "0.13u", "ng": "4"}, 73, {"d": "kick_drain", "g": "pd_bar", "s": "VEE"}),
     ]),
     ("switches", "ptap", [
         ("xmnd", "nmos", {"w": "4u", "l": "0.5u", "ng": "2"}, 1, {"d": "VBN", "g": "VBN", "s": "VEE"}),
@@ -238,8 +246,8 @@ BIAS_ROWS = [
         ("xrcm", "rppd", {"w": "1u", "l": "21.8u"}, 1, {"a": "VCC", "b": "VCM"}),
     ]),
     ("master", "ntap", [
-        ("xmpr_a", "pmos", {"w": "168u", "l": "2u", "ng": "16"}, 1, {"d": "replica_gate", "g": "replica_gate", "s": "source_master"}),
-        ("xmpr_b", "pmos", {"w": "168u", "l": "2u", "ng": "16"}, 42, {"d": "replica_gate", "g": "replica_gate", "s": "source_master"}),
+        ("xmpr_a", "pmos", {"w": "160u", "l": "2u", "ng": "16"}, 1, {"d": "replica_gate", "g": "replica_gate", "s": "source_master"}),
+        ("xmpr_b", "pmos", {"w": "160u", "l": "2u", "ng": "16"}, 42, {"d": "replica_gate", "g": "replica_gate", "s": "source_master"}),
     ]),
     ("base_a", "ntap", [
         ("xmpb_a", "pmos", {"w": "240u", "l": "2u", "ng": "24"}, 1, {"d": "VBG", "g": "replica_gate", "s": "source_base"}),
@@ -275,6 +283,7 @@ BIAS_ROWS = [
         ("xsfd", "pmos", {"w": "1u", "l": "0.13u", "ng": "1"}, 42, {"d": "vbn_gate", "g": "pd_bar", "s": "VCC"}),
         ("xmpc", "pmos", {"w": "32u", "l": "0.5u", "ng": "8"}, 46, {"d": "VBP", "g": "vbp_cascode", "s": "vbp_drain"}),
         ("xmpe", "pmos", {"w": "16u", "l": "0.5u", "ng": "4"}, 57, {"d": "vbp_cascode", "g": "vbp_cascode", "s": "VCM"}),
+        ("xscp", "pmos", {"w": "1u", "l": "0.13u", "ng": "1"}, 66, {"d": "cascode_gate", "g": "PD", "s": "IREF"}),
     ]),
 ]
 
@@ -282,7 +291,7 @@ BIAS_ROWS = [
 TRUNKS = ["VCC", "VEE", "VBG", "IREF", "PD", "TRIM0", "TRIM1", "TRIM2", "VBP", "VBN", "VCM", "VBQ",
           "replica_gate", "vbn_gate", "pd_bar", "trim0_bar", "trim1_bar", "trim2_bar",
           "source_master", "source_base", "source0", "source1", "source2", "base", "vbp_cascode",
-          "kick_sense", "kick_drain"]
+          "kick_sense", "kick_drain", "mirror_gate", "cascode_gate", "sink2"]
 BOTTOM_PORTS = ["IREF", "PD", "TRIM0", "TRIM1", "TRIM2", "VCC", "VEE"]
 RIGHT_PORTS = ["VBP", "VBN", "VCM", "VBQ"]
 WIDE = {"VCC": 0.8, "VEE": 0.8, "VBG": 0.6}

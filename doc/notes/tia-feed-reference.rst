@@ -46,3 +46,20 @@ drain follows VBP over 0.28 to 0.53 V while the master's drain is its own
 VGS, so no sizing of the mirror alone holds both ends. The next step is a
 cascode that holds the sink's drain near the master's VGS, which changes the
 drawn bias cell.
+
+The fourth attempt holds every sink of the NMOS mirror at the master's VDS
+with low-voltage cascodes. A diode (xmsh) lifts the IREF pin one VGS above
+the mirror gate, and IREF is the cascodes' gate, so the master runs at 0.18
+to 0.29 V of VDS. The copies' cascodes replace the drain switches and take
+their gate from a small inverter supplied from IREF, which pulls it to VEE
+in power-down. Every mirror device is twice as wide, at 6.25 uA a finger,
+so the master saturates at that VDS. The start-up sense copy got a cascode
+of its own that stays on in power-down. With the NMOS sink accurate, the
+replica no longer runs long at fast_cold, so the replica master went back
+to exactly four units.
+
+The reference then carries 99.3 to 100.8 uA at the four corners, and the
+worst feed is within 3.1% of 1.0 mA (bench ``tia_loop``, ``signoff sim``
+at each corner with the redrawn and extracted core). Row feed_accuracy is
+met at every corner. At two crossed corners the feeds still miss 5%
+(doc/crossings.rst), where the input loop's offset moves their VSD.

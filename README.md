@@ -31,7 +31,7 @@ The cells are listed in the following table.
 | core     | gm_stage, quad, bias and REQ (10 ohm from CT2 to VEE), drawn |
 | reimix   | core, xfmr and tia |
 
-The drawn core measures 137 um by 277 um (37,936 um2). The gm pair is drawn common-centroid in two crossed rows with a dummy at each end, and the quad as a cross-quad with dummies, symmetric about the RF and LO axes. The RF, LO, C1P/C1N and S1/S2 lines run on Metal5 and TopMetal1. The ports to the transformer are on the top edge, those to the TIA on the right and the bias pins on the bottom. The layout is shown in the following figure, made by `make layout-png`.
+The drawn core measures 142 um by 301 um (42,735 um2). The gm pair is drawn common-centroid in two crossed rows with a dummy at each end, and the quad as a cross-quad with dummies, symmetric about the RF and LO axes. The RF, LO, C1P/C1N and S1/S2 lines run on Metal5 and TopMetal1. The ports to the transformer are on the top edge, those to the TIA on the right and the bias pins on the bottom. The layout is shown in the following figure, made by `make layout-png`.
 
 ![Drawn core](doc/layout.png)
 
@@ -73,6 +73,9 @@ The figures at the four corners are listed in the following table.
 | Worst trim code against the (6 + code)/10 law, % (conversion) | below 5, own row | 0.41 | 0.92 | 0.84 | 0.21 |
 | Supply current with PD asserted, uA (conversion) | below 10, own row | 0.03 | 0.40 | 0.002 | 0.04 |
 | Transformer transfer spread, 76 to 81 GHz, dB (xfmr) | at most 1, own row | 0.14 | 0.87 | 0.53 | 0.78 |
+| Model gain at -30 dBm, dB (model, from the model) | | 13.10 | 11.47 | 12.08 | 13.06 |
+| Model gain against the transistor run, dB (model) | at most 1 | 0.09 | 0.33 | 0.30 | 0.05 |
+| Input P1dB, dBm (model, from the model) | stretch -6 | -18.4 | -14.9 | -18.5 | -20.9 |
 
 The figures that are taken at one corner are listed in the following table.
 
@@ -84,7 +87,9 @@ The figures that are taken at one corner are listed in the following table.
 | Input common-mode loop recovery from a 100 uA step at tt, ns (cmstep) | at most 5, own row | 4.55 |
 | gm-stage current per side of the core alone, mA (core_gm, signoff/core.toml) | 2.125 to 2.875, own row | 2.34 to 2.68 |
 
-The core passes the kit's DRC deck with no error and matches its schematic in LVS (signoff/core.toml). Both planted faults are caught: the layout fault (one quad base on the other LO line) by LVS, and the circuit fault (the input common-mode loop's capacitor left out) by the phase-margin row.
+The core passes the kit's DRC deck with no error and matches its schematic in LVS (signoff/core.toml). The three planted faults are caught: the layout fault (one quad base on the other LO line) by LVS, the input common-mode loop's capacitor left out by the phase-margin row, and the transformer's secondary centre tap left floating, which moves the model's T, by the transfer-spread row.
+
+The behavioural model (`reimix/model.py`) takes G_m, T, eta, Z_T and the DC curves of the gm stage and the TIA from block benches of the same netlists at each corner (bench `model`), and its gain at -30 dBm agrees with a transistor conversion run in the same bench within 0.33 dB at every corner. Its input P1dB misses the stretch row, which gates nothing. The datasheet (doc/datasheet.rst) gives the model's parameters and the long records of `make records`.
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. It adds the RF path's .noise at 77 GHz into the collectors of a held-on switch pair (7.97 dB DSB at slow_hot), 3 dB for the image, and the IF buffer's .noise at 100 MHz referred to the input through the conversion gain measured in the same run. The feeds carry 52% of the IF buffer's noise power and the feedback resistors 31%. The estimate misses the 12 dB stretch row by 0.16 dB, which gates nothing.
 
