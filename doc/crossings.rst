@@ -28,48 +28,57 @@ slow_cold                   ss    1.14    -40      wcs       wcs   slow and cold
 ----------
 
 The figures of each bench at each crossed corner are listed in the following
-table. The phase margin is the worst of every TIA loop at both LO-pin loads
-and both points, the feed error is the worst feed against 1.0 mA, and the
-transfer spread is that of bench ``xfmr`` over 76 to 81 GHz. The gm current
-is that of the core alone (``core_gm``). The conversion runs were made
-again after a change to the power-down measurement, with the same circuit.
+table, from one run of ``make crossings`` on the revision with the cascoded
+reference mirror. The phase margin is the worst of every TIA loop at both
+LO-pin loads and both points, the feed error is the worst feed against
+1.0 mA, and the transfer spread is that of bench ``xfmr`` over 76 to
+81 GHz. The gm current is that of the core alone (``core_gm``).
 
 =========================== ===== ======= ===== ====== ====== ===== ======= =====
 Corner                      Gain  Compr.  Power PD     Margin Feed  Spread  gm
                             (dB)  (dB)    (mW)  (uA)   (deg)  (%)   (dB)    (mA)
 =========================== ===== ======= ===== ====== ====== ===== ======= =====
-fast_hot_low                12.78 0.04    13.76 2.64   failed 8.2   0.44    2.57
-slow_devices_fast_passives  7.76  0.12    12.54 0.40   86.6   9.4   0.48    2.36
-fast_devices_slow_passives  15.93 0.63    15.64 0.04   64.3   6.6   1.02    2.67
-slow_hbt_fast_mos           10.76 0.00    13.41 2.64   73.0   4.2   0.61    2.45
-fast_hbt_slow_mos           13.56 0.34    12.74 0.00   72.8   5.3   0.81    2.40
-slow_cold                   11.78 0.03    12.64 0.00   74.2   5.0   0.53    2.34
+fast_hot_low                12.91 0.04    13.91 3.57   72.9   8.6   0.44    2.62
+slow_devices_fast_passives  8.02  0.11    12.92 0.43   86.0   6.0   0.46    2.43
+fast_devices_slow_passives  15.68 0.67    15.13 0.04   63.6   2.2   0.99    2.61
+slow_hbt_fast_mos           10.92 0.00    13.55 3.57   72.9   4.4   0.61    2.50
+fast_hbt_slow_mos           13.89 0.32    13.15 0.00   72.4   2.5   0.82    2.49
+slow_cold                   12.03 0.03    13.03 0.00   73.8   2.3   0.52    2.42
 =========================== ===== ======= ===== ====== ====== ===== ======= =====
 
-The mixer converts at every crossed corner with at least 7.76 dB of gain,
-and the trim law holds within 1.1% (bench ``bias`` and ``conversion``).
+The mixer converts at every crossed corner with at least 8.02 dB of gain,
+the trim law holds within 1.2% (bench ``bias`` and ``conversion``), and the
+power-down current stays below 3.6 uA.
 
 3. Failures
 -----------
 
-The crossed corners show three faults, none of them mended yet, which stand
-in ``signoff/pending``:
+The feeds miss 1.0 mA by more than 5% at two crossed corners, which stand
+in ``signoff/pending``. The reference current is within 1.8% of 100 uA at
+both. At fast_hot_low the input common-mode loop pulls XP and XN 43 mV
+below VCM with a switch pair held on, which raises the feeds' VSD from 0.27
+to 0.31 V and their current by 5.3%. At slow_devices_fast_passives XP and XN
+sit 22 mV above VCM with the LO off, so the feeds run at 0.235 V of VSD
+against the reference's 0.257 V and carry 4.9% less. Both are the input
+loop's offset (doc/notes/tia-input-loop-offset.rst), not the mirror. These
+splits come from operating points of a copy of ``tia_loop`` that prints
+the device voltages, run outside the project.
 
-- At fast_hot_low the TIA's output common-mode loop has no crossover with a
-  switch pair held on. Its loop gain is -0.85 dB at 10 kHz, because the fast
-  hot feeds and loads leave the common-mode sinks with almost no current, so
-  ``tia_loop`` gives no phase margin there.
-  The TIA's loads were tried at 17 rather than 16 times the VBP reference in
-  a copy of the cell, with ``tia_loop`` at the four sign-off corners and the
-  five crossed ones. The loop then crossed at fast_hot_low, but lost its gain
-  the other way at slow_hot and slow_devices_fast_passives (-2.5 dB and
-  -0.55 dB at 10 kHz), so the sinks' range and not their share must change,
-  and the cell was left as it is.
-- The feeds miss 1.0 mA by more than 5% at four of the six crossed corners,
-  as at slow_hot and fast_cold (row feed_accuracy).
-- The transformer's transfer spread is 1.02 dB at
-  fast_devices_slow_passives, against the 1 dB of row xfmr_flatness. The RF
-  flatness there was not run.
+The transformer's transfer spread is 0.99 dB at fast_devices_slow_passives,
+inside the 1 dB of row xfmr_flatness by 0.01 dB. The compression at -30 dBm
+is 0.67 dB there, where the gain is highest, against an aim of 0.2 dB. It
+is no row.
 
-The compression at -30 dBm is 0.63 dB at fast_devices_slow_passives, where
-the gain is highest, against an aim of 0.2 dB. It is no row.
+4. Earlier revision
+-------------------
+
+Before the reference mirror was cascoded, the output common-mode loop of
+the TIA had no crossover at fast_hot_low with a switch pair held on (-0.85
+dB of loop gain at 10 kHz), because the fast hot feeds and loads ran long
+and left its sinks almost no current. The transfer spread read 1.02 dB at
+fast_devices_slow_passives, and the feeds missed 5% at four of the six
+crossed corners. The loads were once tried at 17 rather than 16 times the
+VBP reference in a copy of the TIA, which fixed the loop at fast_hot_low but
+lost its gain at slow_hot, so the cell was left as it is. With the feeds
+and loads now within a few percent, the loop crosses at every crossed
+corner.

@@ -138,17 +138,18 @@ the entry names another run.
      - Bench ``wakeup`` (row wakeup_time, slow_hot). ``make wakeup`` runs
        every corner (``doc/wakeup.rst``). ``doc/cpu_time.rst`` gives each
        bench's CPU time.
-     - slow_hot; every corner once (doc/wakeup.rst), fast_cold failed
+     - slow_hot; every corner once (doc/wakeup.rst)
    * - R10
      - The feeds delivered 1.88 mA at slow_hot, so even a perfect loop left
        the quad 6% short.
      - medium
      - The feeds' reference runs with its drain held at VCM by a cascode,
-       so it sees the feeds' own VSD.
+       so it sees the feeds' own VSD, and its NMOS sink is held at the
+       mirror master's VDS by a low-voltage cascode.
      - Bench ``tia_loop`` prints each feed's current and the worst error
        (row feed_accuracy), and ``conversion`` prints the feed current beside
-       the quad current. The feeds still miss 5% at slow_hot and fast_cold,
-       and the row stands in ``signoff/pending``.
+       the quad current. The worst feed is within 3.1% at the four corners,
+       and misses 5% at two crossed corners (doc/crossings.rst).
      - all four corners
    * - R11
      - With rsil, the feedback resistors' noise share falls less than the
@@ -206,7 +207,42 @@ listed with the test that covers it in the following table.
        layout_lo_swap) and every bench of the mixer configuration.
      - every CI run
 
-4. Lock against the specification
+4. Behavioural model
+--------------------
+
+Each stage of the model was compared with the same quantity in the
+transistor conversion run of its bench. The findings and what was changed
+are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 45 15
+
+   * - Finding and change
+     - Test or run
+     - Run
+   * - T taken with one switch pair held on read 0.2 to 0.4 dB above the
+       transfer of the conversion run at tt, slow_cold and slow_hot, because
+       a pair held on loads the secondary more than a switching quad. The
+       model takes T from the quad's switching run, and the held T is
+       printed beside it.
+     - Bench ``model``, which also writes each stage of the model against
+       the same quantity in its conversion run (``diagnosis.txt``, not used
+       as a parameter).
+     - all four corners
+   * - The model's input P1dB leaves out the quad's own compression. In a
+       stepped transistor run at tt the quad's eta fell from 0.98 at -30 dBm
+       to 0.88 at -18 dBm.
+     - ``make records`` compares the model's gain against RF power with
+       transistor conversion runs at -30 to -16 dBm (doc/records.rst).
+     - tt and slow_hot, outside CI
+   * - The third planted fault leaves the transformer's secondary centre tap
+       floating (a lead closed on the wrong net), which turns the quad off
+       and moves T.
+     - Fault ``xfmr_ct2_floating``, caught by row xfmr_flatness.
+     - every CI run
+
+5. Lock against the specification
 ---------------------------------
 
 Each row of the locked limits is compared with the specification's binding
