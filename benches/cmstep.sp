@@ -46,6 +46,9 @@ cload    IFP    IFN    0.5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+* KLU runs this transient about a third faster with the same figures
+* (doc/notes/bench-klu-solver.rst).
+option klu
 tran 0.35p 24n 0 0.35p
 let quad_ma = 1e3*(i(l.xdut.xxfmr.l2a) - i(l.xdut.xxfmr.l2b))
 let feed_ma = 1e3*(@n.xdut.xtia.xcore.xmfp.nsg13_lv_pmos[ids] + @n.xdut.xtia.xcore.xmfn.nsg13_lv_pmos[ids])

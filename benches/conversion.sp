@@ -45,6 +45,9 @@ set wr_vecnames
 option numdgt=12
 
 * -30 dBm, the rated level, then -40 dBm to show it is not compressed
+* KLU runs this transient about a third faster with the same figures
+* (doc/notes/bench-klu-solver.rst).
+option klu
 tran 0.35p 28n 0 0.35p
 let quad_ma = 1e3*(i(l.xdut.xxfmr.l2a) - i(l.xdut.xxfmr.l2b))
 let feed_ma = 1e3*(@n.xdut.xtia.xcore.xmfp.nsg13_lv_pmos[ids] + @n.xdut.xtia.xcore.xmfn.nsg13_lv_pmos[ids])

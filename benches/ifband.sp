@@ -47,6 +47,9 @@ cload    IFP    IFN    0.5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+* KLU runs this transient about a third faster with the same figures
+* (doc/notes/bench-klu-solver.rst).
+option klu
 tran 0.35p 20n 0 0.35p
 wrdata ifband.txt v(ifp) v(ifn) v(rfp) v(rfn)
 .endc

@@ -39,6 +39,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
+* KLU runs this transient about a third faster with the same figures
+* (doc/notes/bench-klu-solver.rst).
+option klu
 tran 0.35p 60n 0 0.35p
 let quad_ma = 1e3*(i(l.xdut.xxfmr.l2a) - i(l.xdut.xxfmr.l2b))
 wrdata wakeup.txt v(xdut.xcore.vbg) v(xdut.vbp) v(xdut.vbn) v(xdut.vcm) v(xdut.vbq) v(ifp) v(ifn) v(xdut.xp) v(xdut.xn) quad_ma

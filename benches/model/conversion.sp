@@ -40,6 +40,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
+* KLU runs this transient about a third faster with the same figures
+* (doc/notes/bench-klu-solver.rst).
+option klu
 tran 0.35p 15n 0 0.35p
 let if_side_a = (i(vxp) - i(vxn)) / 2
 let secondary_side_a = (-i(l.xxfmr.l2a) - i(l.xxfmr.l2b)) / 2

@@ -46,6 +46,9 @@ option numdgt=12
 
 * eta settles about 3 ns after the LO starts, while the quad's base bias is
 * still moving, so the windows are 2.5 to 3.5 ns and 3.5 to 4.5 ns.
+* KLU runs this transient about a third faster with the same figures
+* (doc/notes/bench-klu-solver.rst).
+option klu
 tran 0.35p 4.5n 0 0.35p
 let if_side_a = (i(vxp) - i(vxn)) / 2
 let secondary_side_a = (-i(l.xxfmr.l2a) - i(l.xxfmr.l2b)) / 2

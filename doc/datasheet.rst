@@ -1,0 +1,242 @@
+reimix datasheet
+================
+
+1. Design
+---------
+
+reimix is a double-balanced downconversion mixer for the 76 to 81 GHz
+receive channel of an automotive radar on IHP SG13G2. It converts the RF
+input to an IF of 100 to 500 MHz with a -3 dBm LO, runs from one 1.2 V rail
+over -40 to 125 C, and drives a 0.5 pF differential load.
+
+An npn common-emitter pair converts the RF voltage into current. A lumped
+transformer with k = 0.7 carries that current to the emitters of an npn
+switching quad, resonates out the capacitance on both of its sides, and
+splits the two stages' DC paths, so each stage has the whole supply. A
+resistive-feedback transimpedance amplifier (TIA) takes the quad's IF
+current at a low-impedance input. Its input common-mode loop sets the quad's
+base bias, so the quad sinks exactly the current of the TIA's feed sources
+whether the LO runs or not. A mirror bias cell, fed by a 100 uA reference
+current, sets the other currents and takes the power-down and trim pins.
+
+The gm pair, the quad, the bias cell and the quad's tail resistor form the
+drawn core, and every figure of the mixer below is simulated with the
+core's extraction. The transformer and the TIA are schematics with
+estimated wire loads, and the transformer carries the estimated leads from
+the core's ports to its windings.
+
+The conversion gain follows
+
+.. math::
+
+   G_c = \frac{2}{\pi}\,\eta\,T(f_{RF})\,G_m(f_{RF})\,Z_T(f_{IF})
+
+where G_m is the gm pair's transconductance into a short, T the
+transformer's current transfer with the quad as its load, eta the quad's
+switching efficiency and Z_T the TIA's transimpedance with its load. The
+behavioural model (section 7) takes each factor from a block bench at the
+same corner.
+
+2. Pins
+-------
+
+The pins of the top cell ``reimix`` are listed in the following table.
+
+========== ========= =========================================================
+Pin        Direction Function
+========== ========= =========================================================
+RFP, RFN   input     RF, 76 to 81 GHz, biased inside at the gm pair's base level
+LOP, LON   input     LO, -3 dBm from 100 ohm differential, biased inside at VBQ
+IFP, IFN   output    IF, common mode VCC - 0.30 V, into 0.5 pF differential
+IREF       input     100 uA reference current into the pin
+PD         input     power-down, active high, 1.2 V CMOS
+TRIM[2:0]  input     gm-stage current = nominal x (6 + code) / 10, nominal code 4
+VCC, VEE   supply    1.14 to 1.26 V, ground
+========== ========= =========================================================
+
+3. Operating conditions
+-----------------------
+
+Every figure of this datasheet is taken at the conditions of the following
+table unless its row says otherwise.
+
+=========================== ============================================
+Condition                   Value
+=========================== ============================================
+Supply VCC                  1.14 to 1.26 V, 1.20 V typical
+Temperature                 -40 to 125 C, 27 C typical
+RF frequency                76 to 81 GHz, 77 GHz typical
+RF power                    -30 dBm available from 100 ohm differential
+LO frequency                RF less the IF
+LO power                    -3 dBm available from 100 ohm differential
+IF                          100 to 500 MHz, 100 MHz typical
+IF load                     0.5 pF differential
+Reference current IREF      100 uA
+Trim code                   4
+=========================== ============================================
+
+The sign-off corners are listed in the following table. Resistors,
+capacitors and HBTs take the kit's worst-case (wcs) or best-case (bcs)
+models, and MOS devices its slow (ss) or fast (ff) models.
+
+=========== ===== ======== ========= ============== =====
+Corner      MOS   VCC (V)  Temp (C)  R and C        HBT
+=========== ===== ======== ========= ============== =====
+tt          tt    1.20     27        typical        typical
+slow_hot    ss    1.14     125       wcs            wcs
+slow_cold   ss    1.14     -40       wcs            wcs
+fast_cold   ff    1.26     -40       bcs            bcs
+=========== ===== ======== ========= ============== =====
+
+4. Results
+----------
+
+The figures below come from one run of ``.ci/run`` in a fresh clone, which
+ran ``signoff run`` on signoff/core.toml and signoff/reimix.toml at the
+nominal trim code. Every bench of the mixer simulated the extracted core
+(capacitance only), with the transformer and the TIA as schematics. A
+figure marked model comes from the behavioural model of section 5, which
+takes its parameters from block benches of the same netlists at the same
+corner. The bench that printed each figure is named in parentheses.
+
+The figures at the four corners are listed in the following table.
+
+=============================================== ============ ======= ======== ========= =========
+Figure (bench, source)                          Limit        tt      slow_hot slow_cold fast_cold
+=============================================== ============ ======= ======== ========= =========
+Conversion gain, 77 GHz, dB (conversion)        at least 6   13.01   11.14    11.78     13.01
+Gain at -40 dBm less gain at -30 dBm, dB        .            0.09    -0.11    0.03      0.36
+RF flatness, 76 to 81 GHz, dB (band)            at most 3    0.40    1.10     0.82      0.14
+IF flatness, 100 to 500 MHz, dB (ifband)        at most 3    0.19    0.47     0.24      0.07
+TIA phase margin, worst loop, deg (tia_loop)    at least 55  73.5    78.4     74.2      70.2
+DC power, mW (conversion)                       at most 20   14.07   12.64    12.64     15.71
+Quad current, LO running, mA (conversion)       .            2.07    1.98     2.02      2.08
+Worst feed against 1.0 mA, % (tia_loop)         below 5      1.4     5.9      5.0       7.2
+Trim law, worst code, % (conversion)            below 5      0.41    0.92     0.84      0.21
+Supply current in power-down, uA (conversion)   below 10     0.03    0.40     0.002     0.04
+Transformer transfer spread, dB (xfmr)          at most 1    0.14    0.87     0.53      0.78
+Model gain, -30 dBm, dB (model, model)          .            13.10   11.47    12.08     13.06
+Model against transistors, dB (model)           at most 1    0.09    0.33     0.30      0.05
+Input P1dB, dBm (model, model)                  stretch -6   -18.4   -14.9    -18.5     -20.9
+SSB noise figure, dB (model, model)             .            8.9     12.1     8.9       6.9
+LO-to-RF isolation, 3 sigma, dB (model, model)  .            62.6    55.7     62.4      69.4
+=============================================== ============ ======= ======== ========= =========
+
+The figures that are taken at one corner are listed in the following table.
+
+================================================================ =============== =======
+Figure (bench)                                                   Limit           Value
+================================================================ =============== =======
+LO-to-RF isolation, worst of 30 mismatch samples at tt, dB       at least 40     56.8
+(isolation)
+SSB noise figure at slow_hot, estimate from .noise, dB (noise)   at most 15,     12.16
+                                                                 stretch 12
+Wake-up from PD with the LO running at slow_hot, ns (wakeup)     at most 50      31.7
+Input common-mode loop recovery, 100 uA step at tt, ns (cmstep)  at most 5       4.55
+gm-stage current of the core alone, mA (core_gm, core.toml)      2.125 to 2.875  2.34 to 2.68
+================================================================ =============== =======
+
+The noise figures are estimates, because ngspice has no periodic noise
+analysis. The bench ``noise`` adds the RF path's .noise at 77 GHz into the
+collectors of a held-on switch pair, 3 dB for the image, and the TIA's
+.noise at 100 MHz referred to the input through the conversion gain of a
+transient in the same run. The model adds the same parts with its own gain.
+
+The limits of the power-down current, the trim law, the feed accuracy, the
+transfer spread, the wake-up time and the common-mode recovery are the
+project's own, judged at every corner like the specification's. The power
+is limited at tt only, and the noise figure at slow_hot only.
+
+5. Behavioural model
+--------------------
+
+The model (``reimix/model.py``) computes the conversion gain of section 1
+from four small-signal parameters and two DC curves, each measured by a
+block bench of ``benches/model/`` at the corner being judged. Compression
+comes from the describing functions of the gm stage's DC transfer and of
+the TIA's DC transfer, which clips at its output range. The noise estimate
+adds the RF path's DSB noise factor, the image and the TIA's output noise
+referred through the model's gain. The LO leakage adds the feedthrough of
+the balanced circuit to a 3-sigma offset of the switch pairs, from the
+npn13G2's 10% area mismatch in the kit's model, through the reverse
+transfer from the quad's emitters to the RF port.
+
+The parameters at each corner are listed in the following table (bench
+``model`` of the same run).
+
+============================================== ======= ======== ========= =========
+Parameter                                      tt      slow_hot slow_cold fast_cold
+============================================== ======= ======== ========= =========
+G_m, collectors shorted, mS                    19.02   13.60    19.00     25.86
+T, quad switching                              1.242   1.055    1.156     1.339
+T, one switch pair held on                     1.281   1.076    1.209     1.381
+eta                                            0.981   0.946    0.980     1.002
+Z_T at 100 MHz, ohm                            308.5   434.5    295.1     206.7
+RF pin voltage over source EMF                 0.627   0.600    0.617     0.654
+Model gain at -30 dBm, dB                      13.10   11.47    12.08     13.06
+Transistor gain at -30 dBm, dB                 13.01   11.14    11.78     13.01
+============================================== ======= ======== ========= =========
+
+G_m is the current of one collector over the differential RF pin voltage.
+T is the current of one secondary half over that of one primary half, and
+eta the quad's IF current over (2/pi) times its RF current, both from one
+transient of the quad with the LO running, a 100 uA drive at 77 GHz and a
+1 GHz IF. Z_T is the differential IF voltage over a current driven into XP
+and out of XN, with the 0.5 pF load and one switch pair held on. The model
+takes T with the quad switching, because a pair held on is a heavier load
+and its T read 0.2 to 0.4 dB high against the conversion run.
+
+The model agrees with the transistors within 0.33 dB at every corner,
+inside the 1 dB limit and the 0.5 dB aim. Its input P1dB misses the
+stretch row of -6 dBm at every corner, because the design keeps its gain
+margin rather than its input range. It also omits the quad's own
+compression, which the long record of section 6 shows against transistor
+runs.
+
+6. Curves
+---------
+
+The curves below are drawn by ``make plots`` from the tables of
+``make records`` (doc/records.rst), at tt and slow_hot. Each is a model
+curve, with transistor points where it says so, and each model gain is
+taken at -30 dBm unless the RF power is swept.
+
+The conversion gain against RF frequency is shown in the following figure.
+The transformer sets the band, and the model takes G_m and T from AC sweeps
+with eta held at its 77 GHz value.
+
+.. image:: plots/gain_rf_frequency.png
+   :alt: Conversion gain against RF frequency
+
+The conversion gain against the IF is shown in the following figure. It
+follows the TIA's transimpedance with its 0.5 pF load.
+
+.. image:: plots/gain_if.png
+   :alt: Conversion gain against IF
+
+The conversion gain against RF power is shown in the following figure, with
+the model's input P1dB marked and transistor conversion runs beside it. The
+model leaves out the quad's compression and is optimistic there.
+
+.. image:: plots/gain_rf_power.png
+   :alt: Conversion gain against RF power
+
+The SSB noise figure estimate against RF frequency is shown in the
+following figure.
+
+.. image:: plots/noise_figure.png
+   :alt: SSB noise figure against RF frequency
+
+7. Layout
+---------
+
+The drawn core measures 142 um by 301 um (42,735 um2) and is shown in the
+following figure (``make layout-png``). The gm pair is drawn common-centroid
+in two crossed rows with a dummy at each end, and the quad as a cross-quad
+with dummies, symmetric about the RF and LO axes. The ports to the
+transformer are on the top edge, those to the TIA on the right and the bias
+pins on the bottom. The core passes the kit's DRC deck with no error and
+matches its schematic in LVS.
+
+.. image:: layout.png
+   :alt: Drawn core

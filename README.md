@@ -114,6 +114,8 @@ The make targets are listed in the following table. Each does the set-up on a fr
 | `make crossings`  | runs each block's shortest bench at the crossed corners (doc/crossings.rst) |
 | `make lo-sweep`   | runs the conversion bench at LO powers of -9, -6, -3 and 0 dBm at tt and slow_cold (doc/lo_sweep.rst) |
 | `make bias`       | runs the bias cell's own bench at the four corners |
+| `make records`    | runs the model's long records and their transistor points at tt and slow_hot, into doc/records/ (doc/records.rst) |
+| `make plots`      | draws the datasheet's plots in doc/plots/ from doc/records/ (installs matplotlib) |
 
 `doc/cpu_time.rst` gives the CPU time of each bench in the whole run.
 
@@ -125,8 +127,8 @@ The folders of the repository are listed in the following table.
 |-----------|----------|
 | cells/    | one SPICE subcircuit a block |
 | layout/   | the core's klayout.db script (`core.py`), its picture script (`png.py`) and the parallel-finger reduction of its extraction (`reduce.py`) |
-| benches/  | ngspice decks, `sources.spice` with the bench baluns and control drives, and the crossed-corner configurations |
-| reimix/   | Python package: spectrum measurement (`spectrum.py`), the benches' figures (`figures.py`) and the wake-up figures (`wakeup.py`) |
+| benches/  | ngspice decks, `sources.spice` with the bench baluns and control drives, the model's block decks under `benches/model/`, and the crossed-corner and records configurations |
+| reimix/   | Python package: spectrum measurement (`spectrum.py`), the benches' figures (`figures.py`), the wake-up figures (`wakeup.py`), the behavioural model (`model.py`), its command bench (`model_bench.py`), its long records (`records.py`) and the datasheet's plots (`plots.py`) |
 | signoff/  | the sign-off configurations of the core and the mixer, the locked limits copy and the pending list |
 | tests/    | pytest tests, their own inputs under tests/cases, and the planted faults under tests/faults |
-| doc/      | design review table, CPU time, wake-up, crossed corners, LO sweep, the layout picture, and a note for each design failure under doc/notes |
+| doc/      | datasheet, model records and their tables (doc/records/, written by `make records`) and plots (doc/plots/, drawn by `make plots`), design review table, CPU time, wake-up, crossed corners, LO sweep, the layout picture, and a note for each design failure under doc/notes |
