@@ -93,48 +93,47 @@ fast_cold   ff    1.26     -40       bcs            bcs
 
 The figures below come from one run of ``.ci/run`` in a fresh clone, which
 ran ``signoff run`` on signoff/core.toml and signoff/reimix.toml at the
-nominal trim code. Every bench of the mixer simulated the extracted core
-(capacitance only), with the transformer and the TIA as schematics. A
-figure marked model comes from the behavioural model of section 5, which
-takes its parameters from block benches of the same netlists at the same
-corner. The bench that printed each figure is named in parentheses.
+nominal trim code, and gave SIGNOFF PASS for both. Every mixer bench
+simulated the extracted core (capacitance only), with the transformer and
+the TIA as schematics. The loop bench (tia_loop) builds the TIA's
+surroundings from the schematics of the quad, the transformer and the bias
+cell, and the core bench (core_gm) simulates the extraction alone. The
+behavioural model's figures are listed in section 5, and the row model gives
+the model's gain against a transistor conversion run in the same bench. The
+bench that printed each figure is named in parentheses.
 
 The figures at the four corners are listed in the following table.
 
-=============================================== ============ ======= ======== ========= =========
-Figure (bench, source)                          Limit        tt      slow_hot slow_cold fast_cold
-=============================================== ============ ======= ======== ========= =========
-Conversion gain, 77 GHz, dB (conversion)        at least 6   13.01   11.14    11.78     13.01
-Gain at -40 dBm less gain at -30 dBm, dB        .            0.09    -0.11    0.03      0.36
-RF flatness, 76 to 81 GHz, dB (band)            at most 3    0.40    1.10     0.82      0.14
-IF flatness, 100 to 500 MHz, dB (ifband)        at most 3    0.19    0.47     0.24      0.07
-TIA phase margin, worst loop, deg (tia_loop)    at least 55  73.5    78.4     74.2      70.2
-DC power, mW (conversion)                       at most 20   14.07   12.64    12.64     15.71
-Quad current, LO running, mA (conversion)       .            2.07    1.98     2.02      2.08
-Worst feed against 1.0 mA, % (tia_loop)         below 5      1.4     5.9      5.0       7.2
-Trim law, worst code, % (conversion)            below 5      0.41    0.92     0.84      0.21
-Supply current in power-down, uA (conversion)   below 10     0.03    0.40     0.002     0.04
-Transformer transfer spread, dB (xfmr)          at most 1    0.14    0.87     0.53      0.78
-Model gain, -30 dBm, dB (model, model)          .            13.10   11.47    12.08     13.06
-Model against transistors, dB (model)           at most 1    0.09    0.33     0.30      0.05
-Input P1dB, dBm (model, model)                  stretch -6   -18.4   -14.9    -18.5     -20.9
-SSB noise figure, dB (model, model)             .            8.9     12.1     8.9       6.9
-LO-to-RF isolation, 3 sigma, dB (model, model)  .            62.6    55.7     62.4      69.4
-=============================================== ============ ======= ======== ========= =========
+============================================== ============ ======= ======== ========= =========
+Figure (bench)                                 Limit        tt      slow_hot slow_cold fast_cold
+============================================== ============ ======= ======== ========= =========
+Conversion gain, 77 GHz, dB (conversion)       at least 6   13.17   11.49    12.03     12.77
+Gain at -40 dBm less gain at -30 dBm, dB       .            0.09    -0.09    0.03      0.39
+RF flatness, 76 to 81 GHz, dB (band)           at most 3    0.40    1.08     0.81      0.14
+IF flatness, 100 to 500 MHz, dB (ifband)       at most 3    0.18    0.43     0.22      0.07
+TIA phase margin, worst loop, deg (tia_loop)   at least 55  73.3    77.0     73.8      70.4
+DC power, mW (conversion)                      at most 20   14.13   13.00    13.03     15.21
+Quad current, LO running, mA (conversion)      .            2.07    2.04     2.08      1.97
+Worst feed against 1.0 mA, % (tia_loop)        below 5      1.3     3.0      2.3       3.1
+Trim law, worst code, % (conversion)           below 5      0.42    0.98     0.92      0.23
+Supply current in power-down, uA (conversion)  below 10     0.03    0.43     0.002     0.04
+Transformer transfer spread, dB (xfmr)         at most 1    0.14    0.86     0.52      0.77
+Model against transistors, dB (model)          at most 1    0.09    0.31     0.29      0.05
+============================================== ============ ======= ======== ========= =========
 
 The figures that are taken at one corner are listed in the following table.
 
-================================================================ =============== =======
+================================================================ =============== ============
 Figure (bench)                                                   Limit           Value
-================================================================ =============== =======
-LO-to-RF isolation, worst of 30 mismatch samples at tt, dB       at least 40     56.8
+================================================================ =============== ============
+LO-to-RF isolation, worst of 30 mismatch samples at tt, dB       at least 40     55.8
 (isolation)
-SSB noise figure at slow_hot, estimate from .noise, dB (noise)   at most 15,     12.16
+SSB noise figure at slow_hot, estimate from .noise, dB (noise)   at most 15,     12.08
                                                                  stretch 12
-Wake-up from PD with the LO running at slow_hot, ns (wakeup)     at most 50      31.7
+Wake-up from PD with the LO running at slow_hot, ns (wakeup)     at most 50      35.9
 Input common-mode loop recovery, 100 uA step at tt, ns (cmstep)  at most 5       4.55
-gm-stage current of the core alone, mA (core_gm, core.toml)      2.125 to 2.875  2.34 to 2.68
-================================================================ =============== =======
+gm-stage current of the core alone, mA (core_gm, core.toml)      2.125 to 2.875  2.42 to 2.62
+================================================================ =============== ============
 
 The noise figures are estimates, because ngspice has no periodic noise
 analysis. The bench ``noise`` adds the RF path's .noise at 77 GHz into the
@@ -161,20 +160,23 @@ the balanced circuit to a 3-sigma offset of the switch pairs, from the
 npn13G2's 10% area mismatch in the kit's model, through the reverse
 transfer from the quad's emitters to the RF port.
 
-The parameters at each corner are listed in the following table (bench
-``model`` of the same run).
+The parameters and figures of the model at each corner are listed in the
+following table (bench ``model`` of the same run).
 
 ============================================== ======= ======== ========= =========
-Parameter                                      tt      slow_hot slow_cold fast_cold
+Parameter or figure                            tt      slow_hot slow_cold fast_cold
 ============================================== ======= ======== ========= =========
-G_m, collectors shorted, mS                    19.02   13.60    19.00     25.86
-T, quad switching                              1.242   1.055    1.156     1.339
-T, one switch pair held on                     1.281   1.076    1.209     1.381
-eta                                            0.981   0.946    0.980     1.002
-Z_T at 100 MHz, ohm                            308.5   434.5    295.1     206.7
-RF pin voltage over source EMF                 0.627   0.600    0.617     0.654
-Model gain at -30 dBm, dB                      13.10   11.47    12.08     13.06
-Transistor gain at -30 dBm, dB                 13.01   11.14    11.78     13.01
+G_m, collectors shorted, mS                    19.11   13.81    19.25     25.61
+T, quad switching                              1.242   1.057    1.161     1.330
+T, one switch pair held on                     1.280   1.078    1.210     1.378
+eta                                            0.981   0.947    0.979     0.998
+Z_T at 100 MHz, ohm                            312.6   443.3    298.3     205.0
+RF pin voltage over source EMF                 0.627   0.599    0.616     0.655
+Model gain at -30 dBm, dB                      13.25   11.80    12.32     12.82
+Transistor gain at -30 dBm, dB                 13.17   11.49    12.03     12.77
+Input P1dB, dBm (stretch row, at least -6)     -18.4   -15.0    -18.5     -21.0
+SSB noise figure, dB                           8.9     12.0     8.8       7.0
+LO-to-RF isolation, 3 sigma offset, dB         62.6    55.7     62.4      69.4
 ============================================== ======= ======== ========= =========
 
 G_m is the current of one collector over the differential RF pin voltage.
@@ -186,12 +188,15 @@ and out of XN, with the 0.5 pF load and one switch pair held on. The model
 takes T with the quad switching, because a pair held on is a heavier load
 and its T read 0.2 to 0.4 dB high against the conversion run.
 
-The model agrees with the transistors within 0.33 dB at every corner,
-inside the 1 dB limit and the 0.5 dB aim. Its input P1dB misses the
+The model agrees with the transistors within 0.31 dB at every corner,
+inside the 1 dB limit and the 0.5 dB aim. Its noise figure at slow_hot is
+0.05 dB below that of bench ``noise``, and its 3-sigma isolation at tt
+(62.6 dB) lies between the worst (55.8 dB) and the median of the 30
+mismatch samples of bench ``isolation``. Its input P1dB misses the
 stretch row of -6 dBm at every corner, because the design keeps its gain
 margin rather than its input range. It also omits the quad's own
-compression, which the long record of section 6 shows against transistor
-runs.
+compression, and reaches its P1dB 2.4 dB above the transistors at tt and
+1.4 dB above them at slow_hot (doc/records.rst).
 
 6. Curves
 ---------

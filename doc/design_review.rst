@@ -223,16 +223,17 @@ are listed in the following table.
      - Run
    * - T taken with one switch pair held on read 0.2 to 0.4 dB above the
        transfer of the conversion run at tt, slow_cold and slow_hot, because
-       a pair held on loads the secondary more than a switching quad. The
+       a switching quad loads the secondary otherwise than a pair held on. The
        model takes T from the quad's switching run, and the held T is
        printed beside it.
      - Bench ``model``, which also writes each stage of the model against
        the same quantity in its conversion run (``diagnosis.txt``, not used
        as a parameter).
      - all four corners
-   * - The model's input P1dB leaves out the quad's own compression. In a
-       stepped transistor run at tt the quad's eta fell from 0.98 at -30 dBm
-       to 0.88 at -18 dBm.
+   * - The model compresses only through the DC curves of the gm stage and
+       the TIA, and reaches its P1dB 2.4 dB above the transistors at tt and
+       1.4 dB above them at slow_hot. The missing compression was not
+       isolated, and the model's P1dB is reported as optimistic.
      - ``make records`` compares the model's gain against RF power with
        transistor conversion runs at -30 to -16 dBm (doc/records.rst).
      - tt and slow_hot, outside CI
