@@ -468,17 +468,22 @@ def bench():
         print(f"{name} = {value:.6g}")
 
 
-def main():
+def run_command(bench, *errors):
+    """Runs a bench command and gives its exit status: a known error prints
+    one line, any other its traceback, and either gives 1."""
     try:
-        bench()
-    except (BenchError, spectrum.MeasurementError, model.ModelError) as error:
+        return bench() or 0
+    except (BenchError, spectrum.MeasurementError, model.ModelError) + errors as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     except Exception as error:
         traceback.print_exc()
         print(f"error: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    return 0
+
+
+def main():
+    return run_command(bench)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,6 @@ import json
 import math
 import resource
 import sys
-import traceback
 from dataclasses import replace
 from pathlib import Path
 
@@ -435,15 +434,7 @@ def bench():
 
 
 def main():
-    try:
-        return bench()
-    except (BenchError, spectrum.MeasurementError, model.ModelError, RecordError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    except Exception as error:
-        traceback.print_exc()
-        print(f"error: {type(error).__name__}: {error}", file=sys.stderr)
-        return 1
+    return model_bench.run_command(bench, RecordError)
 
 
 if __name__ == "__main__":
