@@ -4,46 +4,70 @@ Simulation time
 1. Whole run
 ------------
 
-The figures below come from one run of ``.ci/run`` in a fresh clone of this
-revision, with a copy of the shared folder beside it and an empty HOME, on an
-8-core machine with no other load. signoff ran up to eight simulations at
-once, each with one ngspice thread. The run took 26.2 minutes of wall time
-and 141.2 minutes of CPU time (user and system time of the whole
-``.ci/run`` from ``time``), which covers the pytest tests, the layout, its
-extraction, DRC, LVS, both sign-off configurations and both planted faults.
-The budget is 150 CPU minutes and the aim 100, so the aim is missed by 41
-minutes. The first cut's run of the schematic alone took 177 CPU minutes.
+The figures below come from one run of ``.ci/run`` in a fresh clone of
+revision 8b6a093, with a copy of the shared folder beside it and an empty
+HOME, on an 8-core machine with no other simulation running. signoff ran up
+to eight simulations at once, each with one ngspice thread. The run took
+15.2 minutes of wall time and 85.8 minutes of CPU time (user 85.3 and
+system 0.5 minutes of the whole ``.ci/run``, from ``time``), which covers
+the pytest tests, the layout, its extraction, DRC, LVS, both sign-off
+configurations and the three planted faults. The budget is 150 CPU minutes
+and the aim 100, so the run is 64 minutes inside the budget and 14 inside
+the aim. A 2-core machine would take about 43 minutes of wall time for the
+same CPU time, inside CI's 120.
 
 The time of each bench is listed in the following table. A run's time is the
-span from its deck being written to the last line of its log or figure
-script, which for a single-threaded run with a core of its own is close to
-its CPU time.
+span from its deck being written to the last file written in its folder,
+which for a single-threaded run with a core of its own is close to its CPU
+time. The model bench is one command a corner, and its time is the sum of
+the CPU times of its eight ngspice runs, which it writes to
+``cpu_time.txt`` in each corner's folder.
 
 =========== ====== ============ ========================
 Bench       Runs   Total (min)  Longest run (min)
 =========== ====== ============ ========================
-band        4      44.2         12.0 (slow_cold)
-isolation   30     35.8         1.4
-conversion  4      26.5         7.3 (fast_cold)
-ifband      4      15.5         4.2 (fast_cold)
-wakeup      1      9.6          9.6 (slow_hot)
-cmstep      1      4.0          4.0 (tt)
-noise       1      2.4          2.4 (slow_hot)
-tia_loop    4      0.8          0.24 (slow_hot)
+band        4      22.6         6.1 (fast_cold)
+isolation   30     18.5         0.74 (sample 20)
+conversion  4      13.2         3.6 (slow_cold)
+model       4      10.6         3.5 (fast_cold)
+ifband      4      8.1          2.2 (fast_cold)
+wakeup      1      6.0          6.0 (slow_hot)
+cmstep      1      2.4          2.4 (tt)
+noise       1      2.3          2.3 (slow_hot)
+tia_loop    4      0.4          0.11 (slow_hot)
 xfmr        4      0.1          0.02
 =========== ====== ============ ========================
 
-The spans add up to 138.8 minutes. The core's own configuration took about
-35 s (DRC 14 s, LVS and extraction 6 s, its row 7 s, its layout fault 8 s),
-and the TIA fault's four loop runs 18 s.
+The spans add up to 84.2 minutes. In the model bench the transistor
+conversion run takes 94 to 106 s a corner and the quad's eta run 32 to 41 s.
+The core's own configuration took about 24 s (DRC 8 s, LVS and extraction
+4 s, its row 6 s, its layout fault 6 s), and the two faults of the mixer
+configuration 10 s. The pytest tests, the layout and the package set-up
+take the remaining minute or so.
 
-2. Levers
+2. Spread between runs
+----------------------
+
+The previous whole run, on revision b5b7258 before the mixer transients took
+the KLU solver, took 176.1 CPU minutes and 29.9 minutes of wall time on a
+machine of the same kind. Its per-bench spans were not kept. KLU alone cut
+one conversion run at tt from 365 to 229 CPU seconds with the same figures
+(doc/notes/bench-klu-solver.rst). The isolation bench, which KLU does not
+touch, took 18.5 minutes here against 35.8 minutes in the run that this file
+recorded at revision 4f17945, less the 16% that its 0.5 ps step limit has saved since
+(doc/notes/bench-step-limit.rst), which leaves about 30 minutes. The CPU
+time of a bench therefore moves by a factor of about 1.6 between machines of
+this kind. Scaled by that factor, this run's 85.8 minutes become about 140,
+still inside the budget of 150 but not the aim of 100; this is an estimate
+from the isolation bench, not a run.
+
+3. Levers
 ---------
 
-The run time fell from the first cut's 177 minutes through the settings and
-benches below, each measured on the schematic at tt by its own run before
-the change was made (doc/notes/bench-step-limit.rst and
-doc/notes/bench-stepped-sources.rst).
+The run time fell from the first cut's 177 minutes on the schematic through
+the settings and benches below, each measured by its own run before the
+change was made (doc/notes/bench-step-limit.rst,
+doc/notes/bench-stepped-sources.rst and doc/notes/bench-klu-solver.rst).
 
 - reltol = 1e-3 in place of 1e-4, with gear integration, and a step limit of
   0.35 ps in place of 0.25 ps, cut a 15 ns transient from 3.7 to 2.1 CPU
@@ -53,13 +77,16 @@ doc/notes/bench-stepped-sources.rst).
   of a settled run for every point.
 - The conversion bench steps the RF down to -40 dBm in the same transient.
 - The isolation bench reads 77 whole LO periods from 5 ns in a 6 ns run, in
-  place of 10 ns from 5 ns.
+  place of 10 ns from 5 ns, with a step limit of 0.5 ps.
 - The extracted core is simulated with its parallel MOS fingers merged
   (``layout/reduce.py``), which made a 1 ns transient of the mixer take 20 s
   in place of 86 s with Magic's netlist.
+- The mixer transients (band, conversion, ifband, cmstep, wakeup and the
+  model's conversion and eta decks) use the KLU sparse solver, which gave
+  the same figures at every corner a third faster.
 
-3. Longest run
+4. Longest run
 --------------
 
-The longest single run is ``band`` at slow_cold, 12.0 minutes for one 54 ns
+The longest single run is ``band`` at fast_cold, 6.1 minutes for one 54 ns
 transient.

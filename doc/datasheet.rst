@@ -91,9 +91,10 @@ fast_cold   ff    1.26     -40       bcs            bcs
 4. Results
 ----------
 
-The figures below come from one run of ``.ci/run`` in a fresh clone, which
-ran ``signoff run`` on signoff/core.toml and signoff/reimix.toml at the
-nominal trim code, and gave SIGNOFF PASS for both. Every mixer bench
+The figures below come from one run of ``.ci/run`` in a fresh clone of
+revision 8b6a093 (doc/cpu_time.rst), which ran ``signoff run`` on
+signoff/core.toml and signoff/reimix.toml at the nominal trim code, and gave
+SIGNOFF PASS for both. Every mixer bench
 simulated the extracted core (capacitance only), with the transformer and
 the TIA as schematics. The loop bench (tia_loop) builds the TIA's
 surroundings from the schematics of the quad, the transformer and the bias
@@ -245,3 +246,31 @@ matches its schematic in LVS.
 
 .. image:: layout.png
    :alt: Drawn core
+
+8. Open items and release
+-------------------------
+
+Every row of the specification and of the project's own that gates is met
+at every corner in the run of section 4. The items that remain are listed below,
+and the first is the one entry of ``signoff/pending``.
+
+- The feeds miss 1.0 mA by 8.6% at ff, 1.14 V and 125 C and by 6.0% with
+  ss devices and best-case passives, two of the crossed corners of ``make
+  crossings`` outside CI (doc/crossings.rst), against the project's own
+  limit of 5%. The input common-mode loop's offset moves their VSD by 43 mV
+  and 22 mV there. It is not mended in this revision.
+- The SSB noise figure estimate at slow_hot, 12.08 dB, misses the 12 dB
+  stretch row by 0.08 dB, and the model's input P1dB, -15.0 dBm at best,
+  misses the -6 dBm stretch row at every corner. Stretch rows gate nothing.
+- The gain at -30 dBm is 0.39 dB below that at -40 dBm at fast_cold, against
+  a design aim of 0.2 dB, which is no row (doc/notes/compression-fast-cold.rst).
+- The model reaches its input P1dB 2.4 dB above the transistors at tt and
+  1.4 dB above them at slow_hot, because it leaves out the quad's own
+  compression (doc/records.rst).
+
+The release check, ``signoff run --release`` on signoff/core.toml and then
+on signoff/reimix.toml, was run once in the work tree on revision 8b6a093,
+and gave SIGNOFF PASS for both with every figure equal to that of section 4.
+The entry of ``signoff/pending`` is a key of the project's own, for a
+crossed corner outside both configurations, so the release check does not
+judge it, and it stays open.

@@ -22,10 +22,15 @@ holds a model value unless its name says transistor. ``make plots``
 (``reimix/plots.py``) draws ``doc/plots/`` from those files.
 
 Every figure, table and plot in this document comes from one run of
-``make records`` followed by ``make plots`` on this revision. The tt run took
-19.7 CPU minutes and the slow_hot run 19.3, of which the four 15 ns
-transistor runs took 3.1 to 3.9 minutes each. Other simulations shared the
-8-core machine during the run, which slows every run a little.
+``make records`` on revision 8b6a093 followed by ``make plots``. The tt run
+took 15.3 CPU minutes and the slow_hot run 15.0, of which the four 15 ns
+transistor runs took 65 to 72 s each (the sum of the ngspice CPU times that
+each run writes to ``cpu_time.txt``). A sign-off run shared the 8-core
+machine during the records run, which slows every run a little. The records
+equal those of the run before the model's transient decks took the KLU
+solver (revision b5b7258) except at the LO powers of 0 and +3 dBm, where eta
+moved by less than 0.003% and its drift by up to 0.007 dB, and the plots came out
+the same to the byte.
 
 The records are listed in the following table.
 
@@ -241,10 +246,10 @@ Corner    Point              Reason
 tt        transistor -16 dBm IF common mode moved by 12.6 mV between the
                              measurement window and the one 2 ns earlier,
                              against 5 mV
-tt        eta, LO +3 dBm     eta moved by 0.185 dB from 2.5 to 3.5 ns to
+tt        eta, LO +3 dBm     eta moved by 0.192 dB from 2.5 to 3.5 ns to
                              3.5 to 4.5 ns, against 0.1 dB
 slow_hot  eta, LO 0 dBm      eta moved by 0.143 dB, against 0.1 dB
-slow_hot  eta, LO +3 dBm     eta moved by 0.752 dB, against 0.1 dB
+slow_hot  eta, LO +3 dBm     eta moved by 0.751 dB, against 0.1 dB
 ========= ================== ============================================
 
 Every simulation ran to its end, so both runs passed. A point refused by its

@@ -53,7 +53,7 @@ The top-level pins of `reimix` are listed in the following table.
 
 ## 3. Results
 
-All figures below come from one run of `.ci/run` in a fresh clone of this revision, which ran `signoff run` on signoff/core.toml and signoff/reimix.toml, at the nominal trim code. Every bench of the mixer simulated the extracted core (capacitance only, with its parallel MOS fingers merged), while the transformer and the TIA were schematics with estimated wire loads. The bench that printed each figure is named. The corners are tt (1.20 V, 27 C), slow_hot (ss, 1.14 V, 125 C), slow_cold (ss, 1.14 V, -40 C) and fast_cold (ff, 1.26 V, -40 C), with the kit's worst- or best-case resistors, capacitors and HBTs.
+All figures below come from one run of `.ci/run` in a fresh clone of revision 8b6a093 (15.2 minutes of wall time and 85.8 CPU minutes on an 8-core machine, doc/cpu_time.rst), which ran `signoff run` on signoff/core.toml and signoff/reimix.toml, at the nominal trim code. Every bench of the mixer simulated the extracted core (capacitance only, with its parallel MOS fingers merged), while the transformer and the TIA were schematics with estimated wire loads. The bench that printed each figure is named. The corners are tt (1.20 V, 27 C), slow_hot (ss, 1.14 V, 125 C), slow_cold (ss, 1.14 V, -40 C) and fast_cold (ff, 1.26 V, -40 C), with the kit's worst- or best-case resistors, capacitors and HBTs.
 
 The figures at the four corners are listed in the following table.
 
@@ -96,6 +96,8 @@ The noise figure is an estimate, because ngspice has no periodic noise analysis.
 The phase margin and the transimpedance come from a block bench of the IF buffer with the quad, the transformer, the bias cell and the 0.5 pF load. Every loop is taken with the LO pins on the bench balun and with 1 pF to ground, each with the LO off and with one switch pair held on, and the worst is shown.
 
 The compression at fast_cold (0.39 dB) misses the design aim of 0.2 dB, which is no row. At two crossed corners (doc/crossings.rst) the feeds miss 1.0 mA by more than 5%, which stands in `signoff/pending` under a key of the project's own. No row of the configuration fails, so `signoff run` gives SIGNOFF PASS for both signoff/core.toml and signoff/reimix.toml.
+
+The release check, `signoff run --release` on signoff/core.toml and then on signoff/reimix.toml, was run once in the work tree on revision 8b6a093 (not in a fresh clone), and gave SIGNOFF PASS for both, with every figure equal to that of the run in the tables above. The entry of `signoff/pending` is a key of the project's own, for a crossed corner outside both configurations, so the release check does not judge it, and the item stays open until the feeds are mended there.
 
 ## 4. Use
 
