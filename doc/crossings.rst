@@ -60,7 +60,11 @@ below VCM with a switch pair held on, which raises the feeds' VSD from 0.27
 to 0.31 V and their current by 5.3%. At slow_devices_fast_passives XP and XN
 sit 22 mV above VCM with the LO off, so the feeds run at 0.235 V of VSD
 against the reference's 0.257 V and carry 4.9% less. Both are the input
-loop's offset (doc/notes/tia-input-loop-offset.rst), not the mirror. These
+loop's offset (doc/notes/tia-input-loop-offset.rst), not the mirror. Three
+changes of the input loop were tried afterwards
+(doc/notes/tia-feed-crossed-corners.rst). Each brought the feeds within 5%
+at both corners, but the first lost phase margin and the other two failed
+the common-mode step bench, so none was taken. These
 splits come from operating points of a copy of ``tia_loop`` that prints
 the device voltages, run outside the project.
 

@@ -258,7 +258,9 @@ and the first is the one entry of ``signoff/pending``.
   ss devices and best-case passives, two of the crossed corners of ``make
   crossings`` outside CI (doc/crossings.rst), against the project's own
   limit of 5%. The input common-mode loop's offset moves their VSD by 43 mV
-  and 22 mV there. It is not mended in this revision.
+  and 22 mV there. Three changes of the input loop met the feeds there but
+  lost phase margin or failed the common-mode step bench, so none was taken
+  (doc/notes/tia-feed-crossed-corners.rst).
 - The SSB noise figure estimate at slow_hot, 12.08 dB, misses the 12 dB
   stretch row by 0.08 dB, and the model's input P1dB, -15.0 dBm at best,
   misses the -6 dBm stretch row at every corner. Stretch rows gate nothing.

@@ -95,7 +95,7 @@ The noise figure is an estimate, because ngspice has no periodic noise analysis.
 
 The phase margin and the transimpedance come from a block bench of the IF buffer with the quad, the transformer, the bias cell and the 0.5 pF load. Every loop is taken with the LO pins on the bench balun and with 1 pF to ground, each with the LO off and with one switch pair held on, and the worst is shown.
 
-The compression at fast_cold (0.39 dB) misses the design aim of 0.2 dB, which is no row. At two crossed corners (doc/crossings.rst) the feeds miss 1.0 mA by more than 5%, which stands in `signoff/pending` under a key of the project's own. No row of the configuration fails, so `signoff run` gives SIGNOFF PASS for both signoff/core.toml and signoff/reimix.toml.
+The compression at fast_cold (0.39 dB) misses the design aim of 0.2 dB, which is no row. At two crossed corners (doc/crossings.rst) the feeds miss 1.0 mA by more than 5%, which stands in `signoff/pending` under a key of the project's own. Three changes of the input common-mode loop met the feeds there but lost phase margin or failed the common-mode step bench, so none was taken (doc/notes/tia-feed-crossed-corners.rst). No row of the configuration fails, so `signoff run` gives SIGNOFF PASS for both signoff/core.toml and signoff/reimix.toml.
 
 The release check, `signoff run --release` on signoff/core.toml and then on signoff/reimix.toml, was run once in the work tree on revision 8b6a093 (not in a fresh clone), and gave SIGNOFF PASS for both, with every figure equal to that of the run in the tables above. The entry of `signoff/pending` is a key of the project's own, for a crossed corner outside both configurations, so the release check does not judge it, and the item stays open until the feeds are mended there.
 
