@@ -319,6 +319,16 @@ def noise_parameters(rf_path, if_path):
     return factor_rf, figures.share(if_devices, BUFFER)
 
 
+def switching(runner, parameters=None, name=None):
+    """eta and T from one run of the eta deck."""
+    folder = runner.run("eta", ["eta.txt"], parameters, name)
+    data = spectrum.read_waveforms(folder / "eta.txt")
+    eta, _, secondary = switching_efficiency(figures.column(data, "time"),
+                                             figures.column(data, "if_side_a"),
+                                             figures.column(data, "secondary_side_a"))
+    return eta, secondary / ETA_DRIVE_A
+
+
 def vbe_sigma(temp_c):
     return BOLTZMANN * (temp_c + 273.15) / CHARGE * AREA_SIGMA
 
@@ -351,13 +361,7 @@ def extract(runner):
     # switching quad is a lighter load than a pair held on, and the held T
     # read 0.2 to 0.4 dB high against the conversion run at tt, slow_hot and
     # slow_cold.
-    folder = runner.run("eta", ["eta.txt"])
-    data = spectrum.read_waveforms(folder / "eta.txt")
-    eta, _, secondary = switching_efficiency(figures.column(data, "time"),
-                                             figures.column(data, "if_side_a"),
-                                             figures.column(data, "secondary_side_a"))
-    parameters["eta"] = eta
-    parameters["t"] = secondary / ETA_DRIVE_A
+    parameters["eta"], parameters["t"] = switching(runner)
 
     # IF buffer
     folder = runner.run("tia", ["tia_ac.txt", "tia_rising.txt", "tia_falling.txt"])
@@ -391,8 +395,8 @@ def emf(dbm):
     return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10))
 
 
-def transistor_gain(runner):
-    folder = runner.run("conversion", ["conversion.txt"])
+def transistor_gain(runner, parameters=None, name=None):
+    folder = runner.run("conversion", ["conversion.txt"], parameters, name)
     data = spectrum.read_waveforms(folder / "conversion.txt")
     gain = figures.window_gain(data, F_RF, F_LO, figures.START, figures.STOP)
     return gain, data

@@ -228,11 +228,9 @@ class Records:
     # RF power
     # -----------------------------------------------------------------------
     def transistor_gain(self, dbm):
-        folder = self.runner.run("conversion", ["conversion.txt"], {"prf": dbm},
-                                 f"conversion_{dbm:+g}dbm")
-        data = spectrum.read_waveforms(folder / "conversion.txt")
-        return figures.window_gain(data, model_bench.F_RF, model_bench.F_LO,
-                                   figures.START, figures.STOP)
+        gain, _ = model_bench.transistor_gain(self.runner, {"prf": dbm},
+                                              f"conversion_{dbm:+g}dbm")
+        return gain
 
     def rf_power(self):
         p = self.base
@@ -296,12 +294,7 @@ class Records:
         # the base run's eta deck is the -3 dBm point
         if dbm == model_bench.LO_DBM:
             return self.values["eta"], self.values["t"]
-        folder = self.runner.run("eta", ["eta.txt"], {"plo": dbm}, f"eta_{dbm:+g}dbm")
-        data = spectrum.read_waveforms(folder / "eta.txt")
-        eta, _, secondary = model_bench.switching_efficiency(
-            figures.column(data, "time"), figures.column(data, "if_side_a"),
-            figures.column(data, "secondary_side_a"))
-        return eta, secondary / model_bench.ETA_DRIVE_A
+        return model_bench.switching(self.runner, {"plo": dbm}, f"eta_{dbm:+g}dbm")
 
     def lo_power(self):
         rows = []
