@@ -5,17 +5,17 @@ Simulation time
 ------------
 
 The figures below come from one run of ``.ci/run`` in a fresh clone of
-revision c370b5a, with a copy of the shared folder beside it and an empty
+revision 7d47179, with a copy of the shared folder beside it and an empty
 HOME, on an 8-core machine with no other simulation running. signoff ran up
 to eight simulations at once, each with one ngspice thread. The run took
-13.2 minutes of wall time and 78.1 minutes of CPU time (user 77.7 and
+13.6 minutes of wall time and 79.6 minutes of CPU time (user 79.1 and
 system 0.4 minutes of the whole ``.ci/run``, from ``time``), which covers
 the pytest tests, the layout, its extraction, DRC, LVS, both sign-off
 configurations and the three planted faults. The budget is 150 CPU minutes
-and the aim 100, so the run is 72 minutes inside the budget and 22 inside
+and the aim 100, so the run is 70 minutes inside the budget and 20 inside
 the aim. A 2-core machine would take about 40 minutes of wall time for the
-same CPU time, inside CI's 120. The run before it, on revision 8b6a093 with
-the same circuits and benches, took 15.2 minutes of wall time and 85.8 CPU
+same CPU time, inside CI's 120. The two runs before it, on revisions 8b6a093
+and c370b5a with the same circuits and benches, took 85.8 and 78.1 CPU
 minutes and printed the same figures.
 
 The time of each bench is listed in the following table. A run's time is the
@@ -28,23 +28,23 @@ the CPU times of its eight ngspice runs, which it writes to
 =========== ====== ============ ========================
 Bench       Runs   Total (min)  Longest run (min)
 =========== ====== ============ ========================
-band        4      21.7         6.1 (fast_cold)
-isolation   30     16.4         0.60 (sample 20)
-conversion  4      12.2         3.3 (slow_cold)
-model       4      9.0          3.0 (fast_cold)
-ifband      4      8.2          2.3 (slow_cold)
-wakeup      1      4.7          4.7 (slow_hot)
-cmstep      1      2.0          2.0 (tt)
+band        4      21.5         6.1 (fast_cold)
+isolation   30     16.5         0.69 (sample 20)
+conversion  4      12.1         3.3 (fast_cold)
+model       4      9.8          3.5 (fast_cold)
+ifband      4      8.3          2.4 (fast_cold)
+wakeup      1      5.1          5.1 (slow_hot)
+cmstep      1      2.3          2.3 (tt)
 noise       1      1.7          1.7 (slow_hot)
 tia_loop    4      0.5          0.13 (slow_cold)
-xfmr        4      0.0          0.01 (slow_hot)
+xfmr        4      0.0          0.01 (fast_cold)
 =========== ====== ============ ========================
 
-The spans add up to 76.4 minutes. In the model bench the transistor
-conversion run takes 78 to 99 s a corner and the quad's eta run 23 to 31 s.
-The core's own configuration took about 21 s (DRC 8 s, LVS and extraction
+The spans add up to 77.9 minutes. In the model bench the transistor
+conversion run takes 80 to 107 s a corner and the quad's eta run 26 to 34 s.
+The core's own configuration took about 20 s (DRC 7 s, LVS and extraction
 4 s, its row 5 s, its layout fault 4 s), and the two faults of the mixer
-configuration 8 s. The pytest tests, the layout and the package set-up
+configuration 9 s. The pytest tests, the layout and the package set-up
 take the remaining minute or so.
 
 2. Spread between runs
@@ -59,8 +59,8 @@ touch, took 16.4 minutes here against 35.8 minutes in the run that this file
 recorded at revision 4f17945, less the 16% that its 0.5 ps step limit has
 saved since (doc/notes/bench-step-limit.rst), which leaves about 30
 minutes. The CPU time of a bench therefore moves by a factor of about 1.8
-between machines of this kind. Scaled by that factor, this run's 78.1
-minutes become about 143, still inside the budget of 150 but not the aim of
+between machines of this kind. Scaled by that factor, this run's 79.6
+minutes become about 145, still inside the budget of 150 but not the aim of
 100. This is an estimate from the isolation bench, not a run.
 
 3. Levers

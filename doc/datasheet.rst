@@ -92,10 +92,10 @@ fast_cold   ff    1.26     -40       bcs            bcs
 ----------
 
 The figures below come from one run of ``.ci/run`` in a fresh clone of
-revision c370b5a (doc/cpu_time.rst), which ran ``signoff run`` on
+revision 7d47179 (doc/cpu_time.rst), which ran ``signoff run`` on
 signoff/core.toml and signoff/reimix.toml at the nominal trim code, and gave
-SIGNOFF PASS for both. The run before it, on revision 8b6a093 with the same
-circuits, printed every figure the same. Every mixer bench
+SIGNOFF PASS for both. The two runs before it, on revisions 8b6a093 and
+c370b5a with the same circuits, printed every figure the same. Every mixer bench
 simulated the extracted core (capacitance only), with the transformer and
 the TIA as schematics. The loop bench (tia_loop) builds the TIA's
 surroundings from the schematics of the quad, the transformer and the bias

@@ -53,7 +53,7 @@ The top-level pins of `reimix` are listed in the following table.
 
 ## 3. Results
 
-All figures below come from one run of `.ci/run` in a fresh clone of revision c370b5a (13.2 minutes of wall time and 78.1 CPU minutes on an 8-core machine, doc/cpu_time.rst), which ran `signoff run` on signoff/core.toml and signoff/reimix.toml, at the nominal trim code. Every bench of the mixer simulated the extracted core (capacitance only, with its parallel MOS fingers merged), while the transformer and the TIA were schematics with estimated wire loads. The bench that printed each figure is named. The corners are tt (1.20 V, 27 C), slow_hot (ss, 1.14 V, 125 C), slow_cold (ss, 1.14 V, -40 C) and fast_cold (ff, 1.26 V, -40 C), with the kit's worst- or best-case resistors, capacitors and HBTs. The run before it, on revision 8b6a093 with the same circuits, printed every figure the same.
+All figures below come from one run of `.ci/run` in a fresh clone of revision 7d47179 (13.6 minutes of wall time and 79.6 CPU minutes on an 8-core machine, doc/cpu_time.rst), which ran `signoff run` on signoff/core.toml and signoff/reimix.toml, at the nominal trim code. Every bench of the mixer simulated the extracted core (capacitance only, with its parallel MOS fingers merged), while the transformer and the TIA were schematics with estimated wire loads. The bench that printed each figure is named. The corners are tt (1.20 V, 27 C), slow_hot (ss, 1.14 V, 125 C), slow_cold (ss, 1.14 V, -40 C) and fast_cold (ff, 1.26 V, -40 C), with the kit's worst- or best-case resistors, capacitors and HBTs. The two runs before it, on revisions 8b6a093 and c370b5a with the same circuits, printed every figure the same.
 
 The figures at the four corners are listed in the following table.
 
