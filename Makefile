@@ -89,7 +89,7 @@ CROSSINGS := fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives,
 
 crossings: setup extract
 	status=0; \
-	signoff sim benches/crossings.toml tia_loop bias xfmr conversion --corner $(CROSSINGS) -j 6 \
+	signoff sim benches/crossings.toml tia_loop bias xfmr conversion headroom --corner $(CROSSINGS) -j 6 \
 	  --out build/signoff/crossings || status=1; \
 	signoff sim benches/crossings_core.toml core_gm --corner $(CROSSINGS) -j 6 \
 	  --out build/signoff/crossings_core || status=1; \

@@ -10,11 +10,12 @@ reimix conversion gain across the RF band
 * Schedule
 * ---------------------------------------------------------------------------
 * One transient steps RF and LO together at t1, t2 and t3. The first window
-* is 5 to 15 ns, and each later one starts tsettle after its step, when the
+* is 12 to 22 ns, once the input common-mode loop has settled from the LO-off
+* operating point, and each later one starts tsettle after its step, when the
 * IF envelope is within 0.01 dB of its final value. The last window ends the
-* run at 54 ns. reimix/figures.py holds the same schedule.
+* run at 61 ns. reimix/figures.py holds the same schedule.
 .param tsettle=3n  twindow=10n
-.param t1=15n
+.param t1=22n
 .param t2={t1+tsettle+twindow}
 .param t3={t2+tsettle+twindow}
 
@@ -56,7 +57,8 @@ xctl     IREF   PD     TRIM0  TRIM1  TRIM2  controls  code=4 pd=0
 xdut     RFP RFN LOP LON IFP IFN IREF PD TRIM0 TRIM1 TRIM2 VCC 0  reimix
 cload    IFP    IFN    0.5p
 
-.save v(ifp) v(ifn) v(rfp) v(rfn)
+.save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.xp) v(xdut.xn)
++ i(l.xdut.xxfmr.l2a) i(l.xdut.xxfmr.l2b)
 
 .control
 set wr_singlescale
@@ -65,7 +67,8 @@ option numdgt=12
 * KLU runs this transient about a third faster with the same figures
 * (doc/notes/bench-klu-solver.rst).
 option klu
-tran 0.35p 54n 0 0.35p
-wrdata band.txt v(ifp) v(ifn) v(rfp) v(rfn)
+tran 0.35p 61n 0 0.35p
+let quad_ma = 1e3*(i(l.xdut.xxfmr.l2a) - i(l.xdut.xxfmr.l2b))
+wrdata band.txt v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.xp) v(xdut.xn) quad_ma
 .endc
 .end

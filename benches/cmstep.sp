@@ -27,10 +27,11 @@ xctl     IREF   PD     TRIM0  TRIM1  TRIM2  controls  code=4 pd=0
 * ---------------------------------------------------------------------------
 * Common-mode step
 * ---------------------------------------------------------------------------
-* 100 uA into each of XP and XN from 10 ns, once the loop has settled,
-* through the hierarchy. The same step is written in reimix/figures.py.
-ixp      0      xdut.xp   dc 0 pulse(0 100u 10n 50p 50p 1 2)
-ixn      0      xdut.xn   dc 0 pulse(0 100u 10n 50p 50p 1 2)
+* 100 uA into each of XP and XN from 14 ns, once the loop has settled from
+* the LO-off operating point at the slow corners, through the hierarchy. The
+* same step is written in reimix/figures.py.
+ixp      0      xdut.xp   dc 0 pulse(0 100u 14n 50p 50p 1 2)
+ixn      0      xdut.xn   dc 0 pulse(0 100u 14n 50p 50p 1 2)
 
 * ---------------------------------------------------------------------------
 * Mixer and IF load
@@ -49,7 +50,7 @@ option numdgt=12
 * KLU runs this transient about a third faster with the same figures
 * (doc/notes/bench-klu-solver.rst).
 option klu
-tran 0.35p 24n 0 0.35p
+tran 0.35p 28n 0 0.35p
 let quad_ma = 1e3*(i(l.xdut.xxfmr.l2a) - i(l.xdut.xxfmr.l2b))
 let feed_ma = 1e3*(@n.xdut.xtia.xcore.xmfp.nsg13_lv_pmos[ids] + @n.xdut.xtia.xcore.xmfn.nsg13_lv_pmos[ids])
 wrdata cmstep.txt v(xdut.xp) v(xdut.xn) v(xdut.vbq) v(ifp) v(ifn) quad_ma feed_ma

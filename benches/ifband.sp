@@ -9,10 +9,11 @@ reimix conversion gain across the IF band
 * ---------------------------------------------------------------------------
 * Schedule
 * ---------------------------------------------------------------------------
-* The LO steps from 76.9 to 76.5 GHz at t1. The 100 MHz window is 5 to 15 ns,
-* and the 500 MHz window, one 2 ns period, starts 3 ns after the step and
-* ends the run. reimix/figures.py holds the same schedule.
-.param t1=15n
+* The LO steps from 76.9 to 76.5 GHz at t1. The 100 MHz window is 12 to
+* 22 ns, once the input common-mode loop has settled from the LO-off
+* operating point, and the 500 MHz window, one 2 ns period, starts 3 ns after
+* the step and ends the run. reimix/figures.py holds the same schedule.
+.param t1=22n
 
 * ---------------------------------------------------------------------------
 * Stimulus
@@ -41,7 +42,8 @@ xctl     IREF   PD     TRIM0  TRIM1  TRIM2  controls  code=4 pd=0
 xdut     RFP RFN LOP LON IFP IFN IREF PD TRIM0 TRIM1 TRIM2 VCC 0  reimix
 cload    IFP    IFN    0.5p
 
-.save v(ifp) v(ifn) v(rfp) v(rfn)
+.save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.xp) v(xdut.xn)
++ i(l.xdut.xxfmr.l2a) i(l.xdut.xxfmr.l2b)
 
 .control
 set wr_singlescale
@@ -50,7 +52,8 @@ option numdgt=12
 * KLU runs this transient about a third faster with the same figures
 * (doc/notes/bench-klu-solver.rst).
 option klu
-tran 0.35p 20n 0 0.35p
-wrdata ifband.txt v(ifp) v(ifn) v(rfp) v(rfn)
+tran 0.35p 27n 0 0.35p
+let quad_ma = 1e3*(i(l.xdut.xxfmr.l2a) - i(l.xdut.xxfmr.l2b))
+wrdata ifband.txt v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.xp) v(xdut.xn) quad_ma
 .endc
 .end

@@ -14,16 +14,28 @@ from reimix import spectrum
 # ---------------------------------------------------------------------------
 # Measurement windows
 # ---------------------------------------------------------------------------
-# The first window of every mixer transient is 5 to 15 ns, one whole IF period
-# at 100 MHz and whole periods of every RF and LO tone on the 100 MHz grid.
+# The noise bench and the model's transistor run read 5 to 15 ns, one whole IF
+# period at 100 MHz and whole periods of every RF and LO tone on the 100 MHz grid.
 START = 5e-9
 STOP = 15e-9
 IF_PERIOD = 10e-9
+
+# Conversion, band and ifband read their first window from 12 ns. The input
+# common-mode loop starts from the LO-off operating point, and the quad
+# current still creeps by 15 uA at fast_cold between a window at 10 ns and the
+# one 2 ns earlier (doc/notes/bench-window-loop-settling.rst).
+SETTLED_START = 12e-9
 
 # The drift check compares each window with one 2 ns earlier.
 SHIFT = 2e-9
 CM_TOLERANCE = 5e-3
 ENVELOPE_TOLERANCE_DB = 0.2
+
+# The feeds' current moves about 1.5% for each 10 mV of XP/XN common mode, so
+# 2 mV of drift is 0.3% of the feed current. 0.02 mA is 1% of the quad current,
+# a fifth of the 5% that the feeds are held to.
+X_CM_TOLERANCE = 2e-3
+QUAD_TOLERANCE_MA = 0.02
 
 # Stepped benches change their tones at the end of each window and start the
 # next window this long after. The window 2 ns earlier must also follow the step.
@@ -42,17 +54,26 @@ ISOLATION_TOLERANCE_DB = 0.2
 # Common-mode step into each of XP and XN, as cmstep.sp drives it. Recovery
 # is judged on means over 10 LO periods against the final levels, which are
 # means over 77.
-CMSTEP_TIME = 10e-9
-CMSTEP_STOP = 24e-9
+CMSTEP_TIME = 14e-9
+CMSTEP_STOP = 28e-9
 CMSTEP_CURRENT = 100e-6
 CMSTEP_BLOCK = 10 * LO_PERIOD
 CMSTEP_LEVEL = 77 * LO_PERIOD
 CMSTEP_CM_BAND = 2e-3
 CMSTEP_SINK_BAND = 0.1
 
-# The power-down transient is read over 77 whole LO periods from 1 ns.
+# The power-down transient is read over 77 whole LO periods from 1 ns. The
+# current into the IREF pin is that of the zero-volt meter in the bench's
+# reference source.
 PD_START = 1e-9
 PD_LO_PERIODS = 77
+IREF_PIN = "i(v.xctl.viref)"
+
+# Base and collector of each quad device, cells/quad.spice
+QUAD_JUNCTIONS = (("xq3", "v(lop)", "v(xdut.xp)"),
+                  ("xq4", "v(lon)", "v(xdut.xn)"),
+                  ("xq5", "v(lon)", "v(xdut.xp)"),
+                  ("xq6", "v(lop)", "v(xdut.xn)"))
 
 LO_DBM = -3.0
 SOURCE_OHM = 100.0
@@ -90,11 +111,17 @@ def common(data, positive, negative):
     return (column(data, positive) + column(data, negative)) / 2
 
 
-def level(name, time, signal):
+def drift(time, signal, start, stop):
+    """Mean over [start, stop] less the mean over the window SHIFT earlier."""
+    return (spectrum.mean(time, signal, start, stop)
+            - spectrum.mean(time, signal, start - SHIFT, stop - SHIFT))
+
+
+def level(name, time, signal, start, stop):
     """Mean over the window, and its change from the window 2 ns earlier."""
-    mean = spectrum.mean(time, signal, START, STOP)
+    mean = spectrum.mean(time, signal, start, stop)
     emit(name, mean)
-    emit(f"{name}_drift", mean - spectrum.mean(time, signal, START - SHIFT, STOP - SHIFT))
+    emit(f"{name}_drift", drift(time, signal, start, stop))
     return mean
 
 
@@ -153,7 +180,7 @@ def stepped_windows(lengths):
         raise spectrum.MeasurementError(
             f"a window {STEP_SETTLE:.3g} s after a step would be compared with one "
             f"{SHIFT:.3g} s earlier, across the step")
-    windows = [(START, STOP)]
+    windows = [(SETTLED_START, SETTLED_START + IF_PERIOD)]
     for length in lengths:
         start = windows[-1][1] + STEP_SETTLE
         windows.append((start, start + length))
@@ -177,6 +204,37 @@ def window_gain(data, f_rf, f_lo, start, stop):
             f"the RF tone at {f_rf:.9g} Hz carries {100 * rf_share:.3g}% of the RF "
             f"power in [{start:.6g}, {stop:.6g}] s, below {100 * RF_SHARE:.3g}%")
     return spectrum.conversion_gain_db(time, v_if, v_rf, f_rf, f_lo, start, stop)
+
+
+def assert_loops_settled(data, start, stop):
+    """Refuse [start, stop] while the XP/XN common mode or the quad current drifts."""
+    time = column(data, "time")
+    checks = [("XP/XN common mode", common(data, "v(xdut.xp)", "v(xdut.xn)"),
+               X_CM_TOLERANCE, 1e3, "mV"),
+              ("quad current", column(data, "quad_ma"), QUAD_TOLERANCE_MA, 1e3, "uA")]
+    drifts = []
+    for name, signal, tolerance, scale, unit in checks:
+        moved = drift(time, signal, start, stop)
+        if not abs(moved) <= tolerance:
+            drifts.append(f"{name} moves by {scale * moved:.3g} {unit} "
+                          f"(tolerance {scale * tolerance:.3g} {unit})")
+    if drifts:
+        raise spectrum.MeasurementError(
+            f"input loop not settled between [{start - SHIFT:.6g}, {stop - SHIFT:.6g}] s "
+            f"and [{start:.6g}, {stop:.6g}] s: " + ", and ".join(drifts))
+
+
+def settled_gain(data, f_rf, f_lo, start, stop):
+    """Conversion gain over [start, stop], refused while the input loop or the IF drifts."""
+    assert_loops_settled(data, start, stop)
+    return window_gain(data, f_rf, f_lo, start, stop)
+
+
+def quad_vbc(data, start, stop):
+    """Largest base-to-collector voltage of any quad device over [start, stop]."""
+    time = column(data, "time")
+    return max(spectrum.peak(time, column(data, base) - column(data, collector), start, stop)
+               for _, base, collector in QUAD_JUNCTIONS)
 
 
 # ---------------------------------------------------------------------------
@@ -215,23 +273,24 @@ def conversion():
     # -30 dBm, then -40 dBm after the RF source steps down
     data = spectrum.read_waveforms(folder / "conversion.txt")
     rated, low = stepped_windows([IF_PERIOD])
-    gain30 = window_gain(data, 77e9, 76.9e9, *rated)
-    gain40 = window_gain(data, 77e9, 76.9e9, *low)
+    gain30 = settled_gain(data, 77e9, 76.9e9, *rated)
+    gain40 = settled_gain(data, 77e9, 76.9e9, *low)
     emit("gain_db", gain30)
     emit("gain40_db", gain40)
     emit("compression_db", abs(gain30 - gain40))
 
     time = data["time"]
-    supply_current = spectrum.mean(time, -column(data, "i(vcc)"), START, STOP)
+    supply_current = spectrum.mean(time, -column(data, "i(vcc)"), *rated)
     emit("dc_power_mw", 1e3 * vdd * (supply_current + IREF))
 
     # bias with the LO running
-    level("quad_ma", time, column(data, "quad_ma"))
-    level("feed_ma", time, column(data, "feed_ma"))
-    level("vbq_v", time, column(data, "v(xdut.vbq)"))
-    x_cm = level("x_cm_v", time, common(data, "v(xdut.xp)", "v(xdut.xn)"))
-    level("if_cm_v", time, common(data, "v(ifp)", "v(ifn)"))
+    level("quad_ma", time, column(data, "quad_ma"), *rated)
+    level("feed_ma", time, column(data, "feed_ma"), *rated)
+    level("vbq_v", time, column(data, "v(xdut.vbq)"), *rated)
+    x_cm = level("x_cm_v", time, common(data, "v(xdut.xp)", "v(xdut.xn)"), *rated)
+    level("if_cm_v", time, common(data, "v(ifp)", "v(ifn)"), *rated)
     emit("feed_vsd_v", vdd - x_cm)
+    emit("quad_vbc_v", quad_vbc(data, *rated))
 
     # trim law, gm current per device at each code
     currents = []
@@ -248,12 +307,14 @@ def conversion():
     trim_error = 100 * spectrum.worst(errors, largest=True)[1]
     emit("trim_error_pct", trim_error)
 
-    # supply current with PD asserted, operating point and LO running
+    # current of VCC and into the IREF pin with PD asserted, operating point
+    # and LO running
     values = read_printout(folder / "powerdown_op.txt")
-    emit("pd_ua", -1e6 * column(values, "i(vcc)"))
+    emit("pd_ua", 1e6 * (column(values, IREF_PIN) - column(values, "i(vcc)")))
     data = spectrum.read_waveforms(folder / "powerdown.txt")
     stop = PD_START + PD_LO_PERIODS * LO_PERIOD
-    emit("pd_lo_ua", 1e6 * spectrum.mean(data["time"], -column(data, "i(vcc)"), PD_START, stop))
+    drawn = column(data, IREF_PIN) - column(data, "i(vcc)")
+    emit("pd_lo_ua", 1e6 * spectrum.mean(column(data, "time"), drawn, PD_START, stop))
 
 
 BAND_GHZ = (76, 77, 79, 81)
@@ -265,7 +326,7 @@ def band():
     gains = {}
     for rf_ghz, (start, stop) in zip(BAND_GHZ, windows):
         f_rf = rf_ghz * 1e9
-        gains[rf_ghz] = window_gain(data, f_rf, f_rf - 100e6, start, stop)
+        gains[rf_ghz] = settled_gain(data, f_rf, f_rf - 100e6, start, stop)
         emit(f"gain{rf_ghz}_db", gains[rf_ghz])
     emit("flatness_db", spectrum.flatness_db(gains[77], [gains[76], gains[79], gains[81]]))
 
@@ -277,7 +338,7 @@ def ifband():
     windows = stepped_windows([1 / 500e6])
     gains = {}
     for if_mhz, (start, stop) in zip((100, 500), windows):
-        gains[if_mhz] = window_gain(data, 77e9, 77e9 - if_mhz * 1e6, start, stop)
+        gains[if_mhz] = settled_gain(data, 77e9, 77e9 - if_mhz * 1e6, start, stop)
         emit(f"gain{if_mhz}_db", gains[if_mhz])
     emit("flatness_db", spectrum.flatness_db(gains[100], [gains[500]]))
 

@@ -242,6 +242,18 @@ def mean(time, signal, start, stop):
     return float(_mean(time, signal, start, stop))
 
 
+def peak(time, signal, start, stop):
+    """Largest sample of the signal in [start, stop]."""
+    time, signal = _waveform(time, signal)
+    start = _number(start, "start")
+    stop = _number(stop, "stop")
+    _covered(time, start, stop)
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise MeasurementError(f"no sample in [{start:.6g}, {stop:.6g}] s")
+    return float(np.max(signal[inside]))
+
+
 def tone_share(time, signal, frequency, start, stop):
     """Power of the tone at frequency over the signal's AC power in [start, stop]."""
     amplitude = abs(tone(time, signal, frequency, start, stop))

@@ -187,7 +187,7 @@ def test_stepped_windows_follow_the_first(monkeypatch):
 
     windows = figures.stepped_windows([10e-9, 2e-9])
 
-    assert np.ravel(windows) == pytest.approx([5e-9, 15e-9, 18e-9, 28e-9, 31e-9, 33e-9])
+    assert np.ravel(windows) == pytest.approx([12e-9, 22e-9, 25e-9, 35e-9, 38e-9, 40e-9])
 
 
 def test_step_settle_shorter_than_the_drift_shift_fails(monkeypatch):
@@ -210,13 +210,18 @@ def test_window_across_a_frequency_step_fails():
 # Stepped benches: band and ifband
 # ---------------------------------------------------------------------------
 
-def stepped_run(path, f_rf, f_if, if_amplitudes):
+def stepped_run(path, f_rf, f_if, if_amplitudes, quad_drift=0.0):
+    """A stepped bench's waveforms, with the quad current falling linearly by
+    quad_drift (mA) every 2 ns."""
     windows = figures.stepped_windows([1 / f_if[-1]] * (len(f_rf) - 1))
     starts = [0.0] + [stop for _, stop in windows[:-1]]
     time = np.linspace(0, windows[-1][1], int(windows[-1][1] / 0.5e-12) + 1)
     segments = [(start, rf, if_, amplitude, 0.01)
                 for start, rf, if_, amplitude in zip(starts, f_rf, f_if, if_amplitudes)]
-    write_waveforms(path, tones(time, segments))
+    columns = tones(time, segments)
+    columns.update({"v(xdut.xp)": np.full_like(time, 0.91), "v(xdut.xn)": np.full_like(time, 0.91),
+                    "quad_ma": 2.0 - quad_drift * time / 2e-9})
+    write_waveforms(path, columns)
 
 
 def run_bench(bench, folder, monkeypatch, capsys):
@@ -307,7 +312,8 @@ def cmstep_run(path, x_tau=1e-9, sink_tau=0.5e-9, sink_share=1.0, settling=0.0, 
     time = np.linspace(0, figures.CMSTEP_STOP, 36001)
     after = np.clip(time - figures.CMSTEP_TIME, 0, None)
     stepped = time >= figures.CMSTEP_TIME
-    x_cm = (0.91 + kick * stepped * np.exp(-after / x_tau) - settling * np.exp(-time / 2e-9)
+    x_cm = (0.91 + kick * stepped * np.exp(-after / x_tau)
+            - settling * np.exp(-time / (figures.CMSTEP_TIME / 4))
             + 3e-3 * stepped)
     feed = 1.95 - 0.05 * stepped * (1 - np.exp(-after / x_tau))
     sink = -0.03 + 0.2 * sink_share * stepped * (1 - np.exp(-after / sink_tau))
@@ -355,7 +361,9 @@ def test_cmstep_still_moving_at_the_end_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_cmstep_before_the_loop_settles_fails(tmp_path, monkeypatch, capsys):
-    cmstep_run(tmp_path / "cmstep.txt", settling=0.1)
+    # 0.3 V decaying with a quarter of the step time still moves by about
+    # 2 mV in the last nanosecond before the step
+    cmstep_run(tmp_path / "cmstep.txt", settling=0.3)
 
     with pytest.raises(MeasurementError, match="not settled before the step"):
         run_bench(figures.cmstep, tmp_path, monkeypatch, capsys)
@@ -372,24 +380,37 @@ def test_cmstep_without_the_feed_current_fails(tmp_path, monkeypatch, capsys):
 # Conversion bench: power-down and trim figures
 # ---------------------------------------------------------------------------
 
-def conversion_folder(folder, pd_ua=1.0, trim_scale=None):
-    """A run folder as bench conversion writes it, 2.5 mA per gm device."""
-    time = np.linspace(0, 28e-9, 56001)
-    columns = tones(time, [(0.0, 77e9, 100e6, 0.08, 0.01), (15e-9, 77e9, 100e6, 0.0079, 0.001)])
+def conversion_folder(folder, pd_ua=1.0, iref_ua=0.0, trim_scale=None, x_drift=0.0,
+                      quad_drift=0.0, lo_peaks=(0.95, 0.95)):
+    """A run folder as bench conversion writes it, 2.5 mA per gm device.
+
+    The XP/XN common mode and the quad current fall linearly by x_drift (V)
+    and quad_drift (mA) every 2 ns. The LO swings LOP and LON to lo_peaks
+    in antiphase about 0.75 V, XP sits 10 mV above XN.
+    """
+    time = np.linspace(0, 35e-9, 70001)
+    columns = tones(time, [(0.0, 77e9, 100e6, 0.08, 0.01), (22e-9, 77e9, 100e6, 0.0079, 0.001)])
+    lo = np.cos(2 * np.pi * 76.9e9 * time)
+    x_cm = 0.91 - x_drift * time / 2e-9
     columns.update({"i(vcc)": np.full_like(time, -11e-3),
                     "v(xdut.vbq)": np.full_like(time, 0.71),
-                    "v(xdut.xp)": np.full_like(time, 0.91),
-                    "v(xdut.xn)": np.full_like(time, 0.91),
-                    "quad_ma": np.full_like(time, 1.9),
+                    "v(xdut.xp)": x_cm + 5e-3,
+                    "v(xdut.xn)": x_cm - 5e-3,
+                    "v(lop)": 0.75 + (lo_peaks[0] - 0.75) * lo,
+                    "v(lon)": 0.75 - (lo_peaks[1] - 0.75) * lo,
+                    "quad_ma": 1.9 - quad_drift * time / 2e-9,
                     "feed_ma": np.full_like(time, 1.95)})
     write_waveforms(folder / "conversion.txt", columns)
     for code in range(8):
         current = 2.5e-3 * (6 + code) / 10 * (trim_scale or {}).get(code, 1.0)
         write_printout(folder / f"trim{code}.txt",
                        {"i(l.xdut.xxfmr.l1a)": -current, "i(l.xdut.xxfmr.l1b)": current})
-    write_printout(folder / "powerdown_op.txt", {"i(vcc)": -pd_ua * 1e-6})
+    write_printout(folder / "powerdown_op.txt",
+                   {"i(vcc)": -pd_ua * 1e-6, "i(v.xctl.viref)": iref_ua * 1e-6})
     time = np.linspace(0, 2.1e-9, 2101)
-    write_waveforms(folder / "powerdown.txt", {"time": time, "i(vcc)": -2 * pd_ua * 1e-6 + 0 * time})
+    write_waveforms(folder / "powerdown.txt",
+                    {"time": time, "i(vcc)": -2 * pd_ua * 1e-6 + 0 * time,
+                     "i(v.xctl.viref)": 2 * iref_ua * 1e-6 + 0 * time})
 
 
 def run_conversion(folder, monkeypatch, capsys):
@@ -454,3 +475,112 @@ def test_conversion_without_the_powerdown_operating_point_fails(tmp_path, monkey
     with pytest.raises(MeasurementError, match="powerdown_op.txt"):
         run_conversion(tmp_path, monkeypatch, capsys)
 
+
+
+def test_power_down_current_counts_the_iref_pin(tmp_path, monkeypatch, capsys):
+    conversion_folder(tmp_path, pd_ua=0.5, iref_ua=100.0)
+
+    printed = run_conversion(tmp_path, monkeypatch, capsys)
+
+    assert printed["pd_ua"] == pytest.approx(100.5, rel=1e-6)
+    assert printed["pd_lo_ua"] == pytest.approx(201.0, rel=1e-6)
+
+
+def test_conversion_without_the_iref_meter_fails(tmp_path, monkeypatch, capsys):
+    conversion_folder(tmp_path)
+    write_printout(tmp_path / "powerdown_op.txt", {"i(vcc)": -1e-6})
+
+    with pytest.raises(MeasurementError, match="viref"):
+        run_conversion(tmp_path, monkeypatch, capsys)
+
+
+# ---------------------------------------------------------------------------
+# Conversion bench: input loop settling
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("x_drift, quad_drift, moved", [
+    (11e-3, 0.0, "XP/XN common mode moves by -11 mV"),
+    (0.0, 0.07, "quad current moves by -70 uA"),
+    (11e-3, 0.07, "common mode moves by -11 mV .* quad current moves by -70 uA"),
+])
+def test_conversion_refuses_a_moving_input_loop(tmp_path, monkeypatch, capsys,
+                                                x_drift, quad_drift, moved):
+    conversion_folder(tmp_path, x_drift=x_drift, quad_drift=quad_drift)
+
+    with pytest.raises(MeasurementError, match=f"input loop not settled.*{moved}"):
+        run_conversion(tmp_path, monkeypatch, capsys)
+
+
+def test_conversion_takes_a_loop_just_inside_its_tolerance(tmp_path, monkeypatch, capsys):
+    conversion_folder(tmp_path, x_drift=0.95 * figures.X_CM_TOLERANCE,
+                      quad_drift=0.95 * figures.QUAD_TOLERANCE_MA)
+
+    printed = run_conversion(tmp_path, monkeypatch, capsys)
+
+    assert printed["x_cm_v_drift"] == pytest.approx(-0.95 * figures.X_CM_TOLERANCE, rel=1e-3)
+    assert printed["quad_ma_drift"] == pytest.approx(-0.95 * figures.QUAD_TOLERANCE_MA, rel=1e-3)
+    assert printed["gain_db"] == pytest.approx(18.062, abs=1e-3)
+
+
+@pytest.mark.parametrize("x_drift, quad_drift", [(1.05 * figures.X_CM_TOLERANCE, 0.0),
+                                                  (0.0, 1.05 * figures.QUAD_TOLERANCE_MA)])
+def test_conversion_refuses_a_loop_just_outside_its_tolerance(tmp_path, monkeypatch, capsys,
+                                                              x_drift, quad_drift):
+    conversion_folder(tmp_path, x_drift=x_drift, quad_drift=quad_drift)
+
+    with pytest.raises(MeasurementError, match="input loop not settled"):
+        run_conversion(tmp_path, monkeypatch, capsys)
+
+
+def test_band_refuses_a_moving_quad_current(tmp_path, monkeypatch, capsys):
+    stepped_run(tmp_path / "band.txt", [76e9, 77e9, 79e9, 81e9], [100e6] * 4,
+                (0.08, 0.08, 0.08, 0.08), quad_drift=0.07)
+
+    with pytest.raises(MeasurementError, match="quad current moves by -70 uA"):
+        run_bench(figures.band, tmp_path, monkeypatch, capsys)
+
+
+def test_ifband_refuses_a_moving_quad_current(tmp_path, monkeypatch, capsys):
+    stepped_run(tmp_path / "ifband.txt", [77e9, 77e9], [100e6, 500e6], [0.08, 0.07],
+                quad_drift=0.03)
+
+    with pytest.raises(MeasurementError, match="quad current moves by -30 uA"):
+        run_bench(figures.ifband, tmp_path, monkeypatch, capsys)
+
+
+def test_settled_gain_without_the_loop_waveforms_fails(tmp_path):
+    time = np.linspace(0, 22e-9, 44001)
+    data = tones(time, [(0.0, 77e9, 100e6, 0.08, 0.01)])
+
+    with pytest.raises(MeasurementError, match="v\\(xdut.xp\\)"):
+        figures.settled_gain(data, 77e9, 76.9e9, 12e-9, 22e-9)
+
+
+# ---------------------------------------------------------------------------
+# Conversion bench: quad base-collector voltage
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("lo_peaks", [(0.95, 0.93), (0.93, 0.95)])
+def test_quad_vbc_takes_the_worst_device_in_either_order(tmp_path, monkeypatch, capsys, lo_peaks):
+    # XP at 0.915 V and XN at 0.905 V, so the higher LO peak over XN is worst
+    conversion_folder(tmp_path, lo_peaks=lo_peaks)
+
+    printed = run_conversion(tmp_path, monkeypatch, capsys)
+
+    assert printed["quad_vbc_v"] == pytest.approx(0.95 - 0.905, abs=1e-4)
+
+
+def test_quad_vbc_reads_the_lo_peak_and_not_its_mean(tmp_path, monkeypatch, capsys):
+    conversion_folder(tmp_path, lo_peaks=(1.35, 1.35))
+
+    printed = run_conversion(tmp_path, monkeypatch, capsys)
+
+    assert printed["quad_vbc_v"] == pytest.approx(1.35 - 0.905, abs=1e-4)
+
+
+def test_quad_vbc_without_the_lo_pins_fails(tmp_path):
+    time = np.linspace(0, 22e-9, 101)
+    data = {"time": time, "v(lop)": time, "v(xdut.xp)": time, "v(xdut.xn)": time}
+
+    with pytest.raises(MeasurementError, match="v\\(lon\\)"):
+        figures.quad_vbc(data, 12e-9, 22e-9)

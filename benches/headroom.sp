@@ -1,0 +1,62 @@
+reimix headroom of every MOS with the LO running
+* ===========================================================================
+* headroom.sp: VDS less VDSAT of every MOS over one LO period
+* ===========================================================================
+
+.include cells/reimix.spice
+.include benches/sources.spice
+
+* ---------------------------------------------------------------------------
+* Stimulus
+* ---------------------------------------------------------------------------
+* Open-circuit amplitudes of 100 ohm sources: A = sqrt(8 R P)
+.param frf=77e9  flo=76.9e9
+.param arf30={sqrt(0.8*10**(-30/10))}
+.param alo={sqrt(0.8*10**(-3/10))}
+
+vcc      VCC    0      {vdd}
+vrf      rfs    0      dc 0 sin(0 {arf30} {frf})
+rrf      rfs    rfi    100
+xbrf     rfi    RFP    RFN    balun
+vlo      los    0      dc 0 sin(0 {alo} {flo})
+rlo      los    loi    100
+xblo     loi    LOP    LON    balun
+xctl     IREF   PD     TRIM0  TRIM1  TRIM2  controls  code=4 pd=0
+
+* ---------------------------------------------------------------------------
+* Mixer and IF load
+* ---------------------------------------------------------------------------
+xdut     RFP RFN LOP LON IFP IFN IREF PD TRIM0 TRIM1 TRIM2 VCC 0  reimix
+cload    IFP    IFN    0.5p
+
+.save v(ifp) v(ifn)
+
+.control
+option numdgt=12
+option klu
+
+* altshow heads each device with its whole name, where the table form cuts
+* names at 21 characters.
+set altshow
+
+* Eight instants an eighth of an LO period (1.6255 ps) apart from 10 ns,
+* when the input common-mode loop has settled. Each stop lands exactly on
+* its instant, and show reports that time point.
+stop when time = 10n
+stop when time = 10.0016255n
+stop when time = 10.003251n
+stop when time = 10.0048765n
+stop when time = 10.006502n
+stop when time = 10.0081275n
+stop when time = 10.009753n
+stop when time = 10.0113785n
+tran 1p 10.012n 0 1p
+foreach instant 0 1 2 3 4 5 6 7
+  let instant_s = time[length(time) - 1]
+  print instant_s > headroom{$instant}.txt
+  show all : ids vds vdss vsat >> headroom{$instant}.txt
+  resume
+end
+rusage
+.endc
+.end
