@@ -51,12 +51,48 @@ stop when time = 10.0081275n
 stop when time = 10.009753n
 stop when time = 10.0113785n
 tran 1p 10.012n 0 1p
-foreach instant 0 1 2 3 4 5 6 7
-  let instant_s = time[length(time) - 1]
-  print instant_s > headroom{$instant}.txt
-  show all : ids vds vdss vsat >> headroom{$instant}.txt
-  resume
-end
+
+* One block an instant, written out, because a foreach loop around resume
+* garbled its variable in a file name at slow_cold.
+let instant_s = time[length(time) - 1]
+print instant_s > headroom0.txt
+show all : ids vds vdss vsat >> headroom0.txt
+resume
+
+let instant_s = time[length(time) - 1]
+print instant_s > headroom1.txt
+show all : ids vds vdss vsat >> headroom1.txt
+resume
+
+let instant_s = time[length(time) - 1]
+print instant_s > headroom2.txt
+show all : ids vds vdss vsat >> headroom2.txt
+resume
+
+let instant_s = time[length(time) - 1]
+print instant_s > headroom3.txt
+show all : ids vds vdss vsat >> headroom3.txt
+resume
+
+let instant_s = time[length(time) - 1]
+print instant_s > headroom4.txt
+show all : ids vds vdss vsat >> headroom4.txt
+resume
+
+let instant_s = time[length(time) - 1]
+print instant_s > headroom5.txt
+show all : ids vds vdss vsat >> headroom5.txt
+resume
+
+let instant_s = time[length(time) - 1]
+print instant_s > headroom6.txt
+show all : ids vds vdss vsat >> headroom6.txt
+resume
+
+let instant_s = time[length(time) - 1]
+print instant_s > headroom7.txt
+show all : ids vds vdss vsat >> headroom7.txt
+resume
 rusage
 .endc
 .end

@@ -8,7 +8,9 @@ the operating point and runs a transient to 10 ns, when the input
 common-mode loop has settled (doc/notes/bench-window-loop-settling.rst),
 and reads every MOS at eight instants an eighth of an LO period apart. The
 transient uses a 1 ps step limit, since it reads bias levels and no
-spectrum, and takes about 1.4 CPU minutes at tt.
+spectrum. A run took 1.7 CPU minutes at tt, 1.3 at slow_hot, 2.1 at
+slow_cold and 2.4 at fast_cold. A 2 ps limit saved nothing at fast_cold,
+since the integration error already sets the step there.
 
 At each instant ngspice's ``stop when time = T`` halts the transient exactly
 at T, ``show all : ids vds vdss vsat`` prints every device's operating
@@ -78,3 +80,14 @@ ngspice's table form of ``show`` cuts device names to 21 characters, so
 which would list only the PSP devices, printed "No matching instances or
 models" after a stopped transient, so the deck shows every device and the
 script reads the kit's MOS alone.
+
+The eight instants were first read in a foreach loop around ``resume``. At
+slow_cold ngspice then wrote the third print-out under a garbled file name,
+and at fast_cold it stopped with "malloc(): unaligned fastbin chunk
+detected" after the second instant. The deck now writes the eight blocks
+out, and both corners ran through. At the slow corners and fast_cold the
+first stop is reported as "doAnalyses: Too many iterations without
+convergence" in place of "pause requested". The message is left over from
+the operating point's gmin stepping, and the point itself is accepted: its
+values continue those of the later instants, which repeat every half LO
+period.
