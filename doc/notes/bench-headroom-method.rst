@@ -8,7 +8,7 @@ the operating point and runs a transient to 10 ns, when the input
 common-mode loop has settled (doc/notes/bench-window-loop-settling.rst),
 and reads every MOS at eight instants an eighth of an LO period apart. The
 transient uses a 1 ps step limit, since it reads bias levels and no
-spectrum. A run took 1.7 CPU minutes at tt, 1.3 at slow_hot, 2.1 at
+spectrum. A run took 1.7 CPU minutes at tt, 1.2 at slow_hot, 2.0 at
 slow_cold and 2.4 at fast_cold. A 2 ps limit saved nothing at fast_cold,
 since the integration error already sets the step there.
 
