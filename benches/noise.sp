@@ -53,10 +53,13 @@ noise v(ifp, ifn) vrf lin 1 100e6 100e6 1
 print all > noise_if.txt
 destroy all
 
-* conversion gain from a fresh operating point, to refer the IF noise
+* Conversion gain from a fresh operating point, to refer the IF noise. It is
+* read from 12 to 22 ns, as in the conversion bench, once the input loop has
+* settled from the LO-off operating point (reimix/figures.py).
 reset
-save v(ifp) v(ifn) v(rfp) v(rfn)
-tran 0.35p 15n 0 0.35p
-wrdata noise_conversion.txt v(ifp) v(ifn) v(rfp) v(rfn)
+save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.xp) v(xdut.xn) i(l.xdut.xxfmr.l2a) i(l.xdut.xxfmr.l2b)
+tran 0.35p 22n 0 0.35p
+let quad_ma = 1e3*(i(l.xdut.xxfmr.l2a) - i(l.xdut.xxfmr.l2b))
+wrdata noise_conversion.txt v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.xp) v(xdut.xn) quad_ma
 .endc
 .end

@@ -14,17 +14,15 @@ from reimix import spectrum
 # ---------------------------------------------------------------------------
 # Measurement windows
 # ---------------------------------------------------------------------------
-# The noise bench and the model's transistor run read 5 to 15 ns, one whole IF
-# period at 100 MHz and whole periods of every RF and LO tone on the 100 MHz grid.
-START = 5e-9
-STOP = 15e-9
+# Every transistor conversion run reads its first window from 12 to 22 ns, one
+# whole IF period at 100 MHz and whole periods of every RF and LO tone on the
+# 100 MHz grid. The input common-mode loop starts from the LO-off operating
+# point, and the quad current still creeps by 15 uA at fast_cold between a
+# window at 10 ns and the one 2 ns earlier
+# (doc/notes/bench-window-loop-settling.rst).
 IF_PERIOD = 10e-9
-
-# Conversion, band and ifband read their first window from 12 ns. The input
-# common-mode loop starts from the LO-off operating point, and the quad
-# current still creeps by 15 uA at fast_cold between a window at 10 ns and the
-# one 2 ns earlier (doc/notes/bench-window-loop-settling.rst).
 SETTLED_START = 12e-9
+SETTLED_WINDOW = (SETTLED_START, SETTLED_START + IF_PERIOD)
 
 # The drift check compares each window with one 2 ns earlier.
 SHIFT = 2e-9
@@ -68,6 +66,9 @@ CMSTEP_SINK_BAND = 0.1
 PD_START = 1e-9
 PD_LO_PERIODS = 77
 IREF_PIN = "i(v.xctl.viref)"
+
+# Quad collectors of the mixer decks, under the instance xdut
+X_NODES = ("v(xdut.xp)", "v(xdut.xn)")
 
 # Base and collector of each quad device, cells/quad.spice
 QUAD_JUNCTIONS = (("xq3", "v(lop)", "v(xdut.xp)"),
@@ -180,15 +181,15 @@ def stepped_windows(lengths):
         raise spectrum.MeasurementError(
             f"a window {STEP_SETTLE:.3g} s after a step would be compared with one "
             f"{SHIFT:.3g} s earlier, across the step")
-    windows = [(SETTLED_START, SETTLED_START + IF_PERIOD)]
+    windows = [SETTLED_WINDOW]
     for length in lengths:
         start = windows[-1][1] + STEP_SETTLE
         windows.append((start, start + length))
     return windows
 
 
-def window_gain(data, f_rf, f_lo, start, stop):
-    """Conversion gain over [start, stop], refused while the IF still drifts."""
+def assert_if_settled(data, f_rf, f_lo, start, stop):
+    """Refuse [start, stop] while the IF drifts or another tone shares the RF pins."""
     time = column(data, "time")
     v_if = spectrum.differential(data, "v(ifp)", "v(ifn)")
     v_rf = spectrum.differential(data, "v(rfp)", "v(rfn)")
@@ -203,14 +204,21 @@ def window_gain(data, f_rf, f_lo, start, stop):
         raise spectrum.MeasurementError(
             f"the RF tone at {f_rf:.9g} Hz carries {100 * rf_share:.3g}% of the RF "
             f"power in [{start:.6g}, {stop:.6g}] s, below {100 * RF_SHARE:.3g}%")
-    return spectrum.conversion_gain_db(time, v_if, v_rf, f_rf, f_lo, start, stop)
 
 
-def assert_loops_settled(data, start, stop):
+def window_gain(data, f_rf, f_lo, start, stop):
+    """Conversion gain over [start, stop], refused while the IF still drifts."""
+    assert_if_settled(data, f_rf, f_lo, start, stop)
+    return spectrum.conversion_gain_db(column(data, "time"),
+                                       spectrum.differential(data, "v(ifp)", "v(ifn)"),
+                                       spectrum.differential(data, "v(rfp)", "v(rfn)"),
+                                       f_rf, f_lo, start, stop)
+
+
+def assert_loops_settled(data, start, stop, x_nodes=X_NODES):
     """Refuse [start, stop] while the XP/XN common mode or the quad current drifts."""
     time = column(data, "time")
-    checks = [("XP/XN common mode", common(data, "v(xdut.xp)", "v(xdut.xn)"),
-               X_CM_TOLERANCE, 1e3, "mV"),
+    checks = [("XP/XN common mode", common(data, *x_nodes), X_CM_TOLERANCE, 1e3, "mV"),
               ("quad current", column(data, "quad_ma"), QUAD_TOLERANCE_MA, 1e3, "uA")]
     drifts = []
     for name, signal, tolerance, scale, unit in checks:
@@ -224,9 +232,15 @@ def assert_loops_settled(data, start, stop):
             f"and [{start:.6g}, {stop:.6g}] s: " + ", and ".join(drifts))
 
 
-def settled_gain(data, f_rf, f_lo, start, stop):
+def assert_window_settled(data, f_rf, f_lo, start, stop, x_nodes=X_NODES):
+    """Refuse [start, stop] while the input loop or the IF drifts."""
+    assert_loops_settled(data, start, stop, x_nodes)
+    assert_if_settled(data, f_rf, f_lo, start, stop)
+
+
+def settled_gain(data, f_rf, f_lo, start, stop, x_nodes=X_NODES):
     """Conversion gain over [start, stop], refused while the input loop or the IF drifts."""
-    assert_loops_settled(data, start, stop)
+    assert_loops_settled(data, start, stop, x_nodes)
     return window_gain(data, f_rf, f_lo, start, stop)
 
 
@@ -409,13 +423,14 @@ def noise():
     feeds = share(if_devices, [".xtia.xcore.xmfp.", ".xtia.xcore.xmfn."])
     feedback = share(if_devices, [".xtia.xcore.xrf1.", ".xtia.xcore.xrf2."])
 
-    # referred through the conversion gain from the source's EMF
+    # referred through the conversion gain from the source's EMF, in the
+    # conversion bench's window
     data = spectrum.read_waveforms(folder / "noise_conversion.txt")
-    time = data["time"]
+    assert_window_settled(data, 77e9, 76.9e9, *SETTLED_WINDOW)
     v_if = spectrum.differential(data, "v(ifp)", "v(ifn)")
     # the open-circuit EMF of a matched source is twice its delivered amplitude
     emf = 2 * spectrum.dbm_to_peak_volts(-30.0, SOURCE_OHM)
-    if_amplitude = abs(spectrum.tone(time, v_if, 100e6, START, STOP))
+    if_amplitude = abs(spectrum.tone(data["time"], v_if, 100e6, *SETTLED_WINDOW))
     factor_if = buffer_density / (if_amplitude / emf) ** 2 / source_noise
 
     emit("nf_rf_dsb_db", 10 * math.log10(factor_rf))

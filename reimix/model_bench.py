@@ -58,6 +58,9 @@ TIA_SPAN_A = 4e-3
 # Every device of the IF buffer sits under the top-level instance xtia.
 BUFFER = [".xtia."]
 
+# The conversion deck meters the quad's collectors into XP and XN at its top.
+X_NODES = ("v(xp)", "v(xn)")
+
 # npn13G2 mismatch: sg13g2_hbt_mod_mismatch.lib, subckt npn13G2, draws
 # qarea = agauss(1, 0.1, 1), a 10% one-sigma area factor whatever its Nx,
 # and IS scales with it, so VBE moves by VT times that relative sigma.
@@ -396,16 +399,17 @@ def emf(dbm):
 
 
 def transistor_gain(runner, parameters=None, name=None):
+    """Gain in the mixer's conversion window, refused while the input loop or the IF drifts."""
     folder = runner.run("conversion", ["conversion.txt"], parameters, name)
     data = spectrum.read_waveforms(folder / "conversion.txt")
-    gain = figures.window_gain(data, F_RF, F_LO, figures.START, figures.STOP)
+    gain = figures.settled_gain(data, F_RF, F_LO, *figures.SETTLED_WINDOW, x_nodes=X_NODES)
     return gain, data
 
 
 def diagnosis(data, parameters, path):
     """The model's stages against the same quantities in the conversion run."""
     time = figures.column(data, "time")
-    start, stop = figures.START, figures.STOP
+    start, stop = figures.SETTLED_WINDOW
 
     def amplitude(signal, frequency):
         return abs(spectrum.tone(time, signal, frequency, start, stop))

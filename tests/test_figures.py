@@ -3,6 +3,8 @@
 # ===========================================================================
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -85,47 +87,115 @@ def test_device_noise_that_does_not_add_up_fails(tmp_path):
 # Noise figure from its three parts
 # ---------------------------------------------------------------------------
 
-def test_noise_figure_of_known_parts(tmp_path, monkeypatch, capsys):
-    # RF path: a gain of 0.05 into the collectors, and buffer noise that
-    # must be left out of the RF part
-    rf_gain = 0.05
-    rf_core = 1e-10
-    rf_devices = {"q.xdut.xcore.xgm.xq1.qnpn13g2": rf_core,
+def noise_folder(folder, x_drift=0.0, quad_drift=0.0, if_drift=0.0, stop=22e-9):
+    """A run folder as bench noise writes it.
+
+    The RF path has a gain of 0.05 into the collectors, and buffer noise that
+    must be left out of the RF part. The IF buffer has feeds, feedback
+    resistors and a pair, with a quad device that is not part of the buffer.
+    The conversion run gives 0.1 V of IF from the -30 dBm source, and its
+    XP/XN common mode and quad current fall linearly by x_drift (V) and
+    quad_drift (mA) every 2 ns.
+    """
+    rf_devices = {"q.xdut.xcore.xgm.xq1.qnpn13g2": 1e-10,
                   "n.xdut.xtia.xcore.xmfp.nsg13_lv_pmos": 3e-10}
     rf = noise_summary(rf_devices)
-    rf["inoise_spectrum"] = rf["onoise_spectrum"] / rf_gain
-    write_printout(tmp_path / "noise_rf.txt", rf)
+    rf["inoise_spectrum"] = rf["onoise_spectrum"] / 0.05
+    write_printout(folder / "noise_rf.txt", rf)
 
-    # IF buffer: feeds, feedback resistors and the pair, with a quad device
-    # that is not part of the buffer
     if_devices = {"n.xdut.xtia.xcore.xmfp.nsg13_lv_pmos": 2e-9,
                   "n.xdut.xtia.xcore.xrf1.nr1": 1e-9,
                   "n.xdut.xtia.xcore.xm1.nsg13_lv_nmos": 1e-9,
                   "q.xdut.xcore.xquad.xq3.qnpn13g2": 5e-9}
-    write_printout(tmp_path / "noise_if.txt", noise_summary(if_devices))
+    write_printout(folder / "noise_if.txt", noise_summary(if_devices))
 
-    # conversion: 0.1 V of IF from the -30 dBm source, EMF 2 sqrt(2 R P)
-    time = np.linspace(0, 15e-9, 15001)
-    write_waveforms(tmp_path / "noise_conversion.txt", {
-        "time": time,
-        "v(ifp)": 0.9 + 0.05 * np.cos(2 * np.pi * 100e6 * time),
-        "v(ifn)": 0.9 - 0.05 * np.cos(2 * np.pi * 100e6 * time),
-        "v(rfp)": 0.8 + 0.01 * np.cos(2 * np.pi * 77e9 * time),
-        "v(rfn)": 0.8 - 0.01 * np.cos(2 * np.pi * 77e9 * time),
-    })
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time = np.linspace(0, stop, round(stop / 0.5e-12) + 1)
+    columns = tones(time, [(0.0, 77e9, 100e6, 0.1, 0.02)], if_drift)
+    x_cm = 0.91 - x_drift * time / 2e-9
+    columns.update({"v(xdut.xp)": x_cm + 5e-3, "v(xdut.xn)": x_cm - 5e-3,
+                    "quad_ma": 1.9 - quad_drift * time / 2e-9})
+    write_waveforms(folder / "noise_conversion.txt", columns)
 
+
+def run_noise(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     figures.noise()
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
+
+def test_noise_figure_of_known_parts(tmp_path, monkeypatch, capsys):
+    noise_folder(tmp_path)
+
+    printed = run_noise(tmp_path, monkeypatch, capsys)
+
+    # EMF 2 sqrt(2 R P) of the -30 dBm source
     emf = 2 * math.sqrt(2 * 100 * 1e-6)
-    factor_rf = 1 + (rf_core / rf_gain) ** 2 / SOURCE_NOISE
+    factor_rf = 1 + (1e-10 / 0.05) ** 2 / SOURCE_NOISE
     buffer = 2e-9 ** 2 + 1e-9 ** 2 + 1e-9 ** 2
     factor_if = buffer / (0.1 / emf) ** 2 / SOURCE_NOISE
-    assert float(printed["nf_ssb_db"]) == pytest.approx(
+    assert printed["nf_ssb_db"] == pytest.approx(
         10 * math.log10(2 * factor_rf + factor_if), abs=1e-3)
-    assert float(printed["feed_share_pct"]) == pytest.approx(100 * 4 / 6, rel=1e-4)
-    assert float(printed["feedback_share_pct"]) == pytest.approx(100 * 1 / 6, rel=1e-4)
+    assert printed["feed_share_pct"] == pytest.approx(100 * 4 / 6, rel=1e-4)
+    assert printed["feedback_share_pct"] == pytest.approx(100 * 1 / 6, rel=1e-4)
+
+
+def test_noise_takes_a_loop_just_inside_its_tolerance(tmp_path, monkeypatch, capsys):
+    noise_folder(tmp_path)
+    settled = run_noise(tmp_path, monkeypatch, capsys)
+    noise_folder(tmp_path, x_drift=0.95 * figures.X_CM_TOLERANCE,
+                 quad_drift=0.95 * figures.QUAD_TOLERANCE_MA)
+
+    printed = run_noise(tmp_path, monkeypatch, capsys)
+
+    assert printed["nf_ssb_db"] == pytest.approx(settled["nf_ssb_db"], abs=1e-6)
+
+
+@pytest.mark.parametrize("x_drift, quad_drift, moved", [
+    (11e-3, 0.0, "XP/XN common mode moves by -11 mV"),
+    (1.05 * figures.X_CM_TOLERANCE, 0.0, "XP/XN common mode moves by -2.1 mV"),
+    (0.0, 0.07, "quad current moves by -70 uA"),
+])
+def test_noise_refuses_a_moving_input_loop(tmp_path, monkeypatch, capsys,
+                                           x_drift, quad_drift, moved):
+    noise_folder(tmp_path, x_drift=x_drift, quad_drift=quad_drift)
+
+    with pytest.raises(MeasurementError, match=f"input loop not settled.*{moved}"):
+        run_noise(tmp_path, monkeypatch, capsys)
+
+
+def test_noise_refuses_a_moving_if_common_mode(tmp_path, monkeypatch, capsys):
+    noise_folder(tmp_path, if_drift=2.0)
+
+    with pytest.raises(MeasurementError, match="mean drifts"):
+        run_noise(tmp_path, monkeypatch, capsys)
+
+
+def test_noise_reads_the_settled_window_alone(tmp_path, monkeypatch, capsys):
+    # 15 ns, the length of the run before the window moved to 12 ns
+    noise_folder(tmp_path, stop=15e-9)
+
+    with pytest.raises(MeasurementError, match="truncated"):
+        run_noise(tmp_path, monkeypatch, capsys)
+
+
+def test_noise_deck_writes_the_settled_window():
+    text = (Path(__file__).parent.parent / "benches" / "noise.sp").read_text()
+
+    stop = re.search(r"^tran\s+\S+\s+(\S+)n\b", text, re.MULTILINE).group(1)
+    written = re.search(r"^wrdata noise_conversion.txt (.*)$", text, re.MULTILINE).group(1).split()
+    assert float(stop) * 1e-9 == pytest.approx(figures.SETTLED_WINDOW[1])
+    assert {*figures.X_NODES, "quad_ma"} <= set(written)
+
+
+def test_noise_without_the_loop_waveforms_fails(tmp_path, monkeypatch, capsys):
+    noise_folder(tmp_path)
+    path = tmp_path / "noise_conversion.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+
+    with pytest.raises(MeasurementError, match="quad_ma"):
+        run_noise(tmp_path, monkeypatch, capsys)
 
 
 # ---------------------------------------------------------------------------
@@ -161,7 +231,7 @@ def tones(time, segments, if_drift=0.0):
 
 
 def conversion_run(path, if_drift):
-    time = np.linspace(0, 15e-9, 30001)
+    time = np.linspace(0, 22e-9, 44001)
     write_waveforms(path, tones(time, [(0.0, 77e9, 100e6, 0.08, 0.01)], if_drift))
 
 
@@ -169,17 +239,18 @@ def test_settled_run_gives_its_gain(tmp_path):
     conversion_run(tmp_path / "run.txt", if_drift=0.0)
     data = read_waveforms(tmp_path / "run.txt")
 
-    gain = figures.window_gain(data, 77e9, 76.9e9, figures.START, figures.STOP)
+    gain = figures.window_gain(data, 77e9, 76.9e9, *figures.SETTLED_WINDOW)
 
     assert gain == pytest.approx(20 * math.log10(0.08 / 0.01), abs=1e-3)
 
 
 def test_run_whose_common_mode_still_drifts_fails(tmp_path):
-    conversion_run(tmp_path / "run.txt", if_drift=0.2)
+    # 2 V decaying with 3 ns moves the mean by about 10 mV from 10 to 12 ns
+    conversion_run(tmp_path / "run.txt", if_drift=2.0)
     data = read_waveforms(tmp_path / "run.txt")
 
     with pytest.raises(MeasurementError, match="drift|settl"):
-        figures.window_gain(data, 77e9, 76.9e9, figures.START, figures.STOP)
+        figures.window_gain(data, 77e9, 76.9e9, *figures.SETTLED_WINDOW)
 
 
 def test_stepped_windows_follow_the_first(monkeypatch):

@@ -3,13 +3,14 @@
 # ===========================================================================
 
 import math
+import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from reimix import model_bench
+from reimix import figures, model_bench
 from reimix.model_bench import BenchError
 from reimix.spectrum import MeasurementError
 
@@ -319,6 +320,87 @@ def test_runner_sets_parameters_in_a_folder_of_its_own(runner, monkeypatch):
     assert deck.splitlines()[0] == "reimix model bench, conversion at tt, prf=-16"
     assert ".param frf=77e9  flo=76.9e9  prf=-16  plo=-3\n" in deck
     assert runner.cpu_seconds.keys() == {"conversion_-16dbm"}
+
+
+# ---------------------------------------------------------------------------
+# Transistor conversion gain
+# ---------------------------------------------------------------------------
+
+def model_conversion(x_drift=0.0, quad_drift=0.0, stop=22e-9):
+    """conversion.txt as the model's conversion deck writes it, 8 V/V from the
+    RF pins to the IF. XP and XN fall together by x_drift (V) and the quad
+    current by quad_drift (mA) every 2 ns."""
+    time = np.linspace(0, stop, round(stop / STEP) + 1)
+    rf = 0.01 * np.cos(2 * math.pi * 77e9 * time)
+    if_ = 0.08 * np.cos(2 * math.pi * 100e6 * time)
+    x_cm = 0.91 - x_drift * time / 2e-9
+    columns = {"time": time,
+               "v(ifp)": 0.9 + if_ / 2, "v(ifn)": 0.9 - if_ / 2,
+               "v(rfp)": 0.8 + rf / 2, "v(rfn)": 0.8 - rf / 2,
+               "v(xp)": x_cm + 5e-3, "v(xn)": x_cm - 5e-3,
+               "if_side_a": 0.25e-3 * np.cos(2 * math.pi * 100e6 * time),
+               "secondary_side_a": 0.4e-3 * np.cos(2 * math.pi * 77e9 * time),
+               "quad_ma": 1.9 - quad_drift * time / 2e-9}
+    rows = np.column_stack(list(columns.values()))
+    lines = [" ".join(columns)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+def fake_conversion(text):
+    """A stand-in for subprocess.run that writes the conversion run's waveforms."""
+    def run(command, cwd, stdout, stderr):
+        (Path(cwd) / "conversion.txt").write_text(text)
+        return subprocess.CompletedProcess(command, 0)
+    return run
+
+
+def test_transistor_gain_of_a_settled_run(runner, monkeypatch):
+    monkeypatch.setattr(model_bench.subprocess, "run", fake_conversion(model_conversion()))
+
+    gain, _ = model_bench.transistor_gain(runner)
+
+    assert gain == pytest.approx(20 * math.log10(8), abs=1e-3)
+
+
+def test_transistor_gain_takes_a_loop_just_inside_its_tolerance(runner, monkeypatch):
+    text = model_conversion(x_drift=0.95 * figures.X_CM_TOLERANCE,
+                            quad_drift=0.95 * figures.QUAD_TOLERANCE_MA)
+    monkeypatch.setattr(model_bench.subprocess, "run", fake_conversion(text))
+
+    gain, _ = model_bench.transistor_gain(runner)
+
+    assert gain == pytest.approx(20 * math.log10(8), abs=1e-3)
+
+
+@pytest.mark.parametrize("x_drift, quad_drift, moved", [
+    (11e-3, 0.0, "XP/XN common mode moves by -11 mV"),
+    (1.05 * figures.X_CM_TOLERANCE, 0.0, "XP/XN common mode moves by -2.1 mV"),
+    (0.0, 0.07, "quad current moves by -70 uA"),
+])
+def test_transistor_gain_refuses_a_moving_input_loop(runner, monkeypatch,
+                                                     x_drift, quad_drift, moved):
+    text = model_conversion(x_drift=x_drift, quad_drift=quad_drift)
+    monkeypatch.setattr(model_bench.subprocess, "run", fake_conversion(text))
+
+    with pytest.raises(MeasurementError, match=f"input loop not settled.*{moved}"):
+        model_bench.transistor_gain(runner)
+
+
+def test_transistor_gain_of_a_run_short_of_the_window_fails(runner, monkeypatch):
+    monkeypatch.setattr(model_bench.subprocess, "run",
+                        fake_conversion(model_conversion(stop=15e-9)))
+
+    with pytest.raises(MeasurementError, match="truncated"):
+        model_bench.transistor_gain(runner)
+
+
+def test_conversion_deck_writes_the_settled_window():
+    text = (model_bench.DECKS / "conversion.sp").read_text()
+
+    stop = re.search(r"^tran\s+\S+\s+(\S+)n\b", text, re.MULTILINE).group(1)
+    written = re.search(r"^wrdata conversion.txt (.*)$", text, re.MULTILINE).group(1).split()
+    assert float(stop) * 1e-9 == pytest.approx(figures.SETTLED_WINDOW[1])
+    assert {*model_bench.X_NODES, "quad_ma"} <= set(written)
 
 
 # ---------------------------------------------------------------------------

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from reimix import records
+from reimix import figures, records
 from reimix.records import RecordError
 from reimix.spectrum import MeasurementError
 
@@ -178,3 +178,52 @@ def test_band_sweep_with_a_zero_fails(tmp_path):
 
     with pytest.raises(MeasurementError, match="z_t_ohm is not positive"):
         records.frequency_grid(path, ["z_t_ohm"], grid)
+
+
+# ---------------------------------------------------------------------------
+# Transistor points
+# ---------------------------------------------------------------------------
+
+class StoredRunner:
+    """Hands back a conversion run whose XP/XN common mode falls by x_drift
+    (V) every 2 ns, 8 V/V from the RF pins to the IF."""
+
+    def __init__(self, folder, x_drift):
+        self.folder = folder
+        self.x_drift = x_drift
+
+    def run(self, block, outputs, parameters=None, name=None):
+        time = np.linspace(0, 22e-9, 62858)
+        rf = 0.01 * np.cos(2 * math.pi * 77e9 * time)
+        if_ = 0.08 * np.cos(2 * math.pi * 100e6 * time)
+        x_cm = 0.91 - self.x_drift * time / 2e-9
+        columns = {"time": time, "v(ifp)": 0.9 + if_ / 2, "v(ifn)": 0.9 - if_ / 2,
+                   "v(rfp)": 0.8 + rf / 2, "v(rfn)": 0.8 - rf / 2,
+                   "v(xp)": x_cm, "v(xn)": x_cm, "quad_ma": np.full_like(time, 1.9)}
+        folder = self.folder / name
+        folder.mkdir()
+        write_sweep(folder / "conversion.txt", list(columns), list(columns.values()))
+        return folder
+
+
+def transistor_point(folder, x_drift):
+    point = records.Records.__new__(records.Records)
+    point.runner = StoredRunner(folder, x_drift)
+    point.failed_runs = []
+    point.refused = []
+    return point, point.attempt("transistors at -16 dBm", lambda: point.transistor_gain(-16))
+
+
+def test_transistor_point_in_the_settled_window(tmp_path):
+    point, (gain, status) = transistor_point(tmp_path, 0.0)
+
+    assert gain == pytest.approx(20 * math.log10(8), abs=1e-3)
+    assert status is None and point.refused == []
+
+
+def test_transistor_point_with_a_moving_input_loop_is_refused(tmp_path):
+    point, (gain, status) = transistor_point(tmp_path, 1.05 * figures.X_CM_TOLERANCE)
+
+    assert gain is None
+    assert "input loop not settled" in status
+    assert point.refused[0].startswith("transistors at -16 dBm: input loop not settled")

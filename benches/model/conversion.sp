@@ -33,7 +33,7 @@ vxn      XN     QXN    0
 xtia     XP XN IFP IFN VBQ VBP VBN VCM PD VCC 0        tia
 cload    IFP    IFN    0.5p
 
-.save v(ifp) v(ifn) v(rfp) v(rfn) i(vxp) i(vxn) i(l.xxfmr.l2a) i(l.xxfmr.l2b)
+.save v(ifp) v(ifn) v(rfp) v(rfn) v(xp) v(xn) i(vxp) i(vxn) i(l.xxfmr.l2a) i(l.xxfmr.l2b)
 
 .control
 set wr_singlescale
@@ -41,11 +41,14 @@ set wr_vecnames
 option numdgt=12
 
 * KLU runs this transient about a third faster with the same figures
-* (doc/notes/bench-klu-solver.rst).
+* (doc/notes/bench-klu-solver.rst). The gain is read from 12 to 22 ns, as in
+* the mixer's conversion bench, once the input loop has settled from the
+* LO-off operating point (reimix/figures.py).
 option klu
-tran 0.35p 15n 0 0.35p
+tran 0.35p 22n 0 0.35p
 let if_side_a = (i(vxp) - i(vxn)) / 2
 let secondary_side_a = (-i(l.xxfmr.l2a) - i(l.xxfmr.l2b)) / 2
-wrdata conversion.txt v(ifp) v(ifn) v(rfp) v(rfn) if_side_a secondary_side_a
+let quad_ma = 1e3*(i(l.xxfmr.l2a) - i(l.xxfmr.l2b))
+wrdata conversion.txt v(ifp) v(ifn) v(rfp) v(rfn) v(xp) v(xn) if_side_a secondary_side_a quad_ma
 .endc
 .end

@@ -85,5 +85,6 @@ slow_cold  11.94     0.26 mV        -2.5 uA      0.11
 fast_cold  12.86     -0.42 mV       8.5 uA       0.29
 ========== ========= ============== ============ =================
 
-The noise bench and the model bench's transistor conversion run still read
-5 to 15 ns with the IF checks alone.
+The noise bench and the model bench's transistor conversion run read 5 to
+15 ns with the IF checks alone at first, and now read the same window with
+the same checks (bench-transistor-run-windows.rst).
