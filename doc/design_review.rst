@@ -291,3 +291,113 @@ and stretch rows in the following table.
 
 No row of the lock lacks a source in the specification, and no binding row
 of the specification lacks a locked row.
+
+6. Review of the signed-off mixer
+---------------------------------
+
+Once both configurations gave SIGNOFF PASS on the extracted core, the whole
+mixer was reviewed again on its circuits, benches, model and layout, and the
+plan of the third revision was reviewed after it. The findings, the fix of
+each and the test that covers it are listed in the following table. Run
+names where the test has run in the whole ``signoff run`` recorded in the
+README, and open means the fix is not built yet, so the test either fails
+and stands in ``signoff/pending`` or does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 25 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Run
+   * - R13
+     - The drawn gm pair reaches its emitter resistors through long narrow
+       Metal3 lines and single Via3 cuts, and every RF base and collector
+       through single-cut stacks, which the capacitance-only extraction
+       cannot see. An RC extraction gives 2.61 dB of gain at slow_hot.
+     - high
+     - Via arrays, wide emitter buses, each device degenerated on its own
+       path, and a hand budget of every path's resistance.
+     - ``make rc-check`` on an RC extraction of the core, outside CI.
+     - open
+   * - R14
+     - The TIA's feeds and loads, the VBP reference and the bias cell's
+       cascodes run in triode, so the feeds follow the input loop's offset
+       and the TIA's open-loop gain is 4 to 5.
+     - high
+     - Every current source and mirror keeps VDS 50 mV above VDSAT at every
+       corner and crossed corner, with the VCC-to-VCM drop kept near 0.30 V.
+     - Bench ``headroom`` reads every MOS's VDS less VDSAT at eight instants
+       of an LO period with the LO running (row headroom_margin, every
+       corner), and ``make crossings`` repeats it. ``conversion`` prints
+       the quad's base-collector voltage at the LO peak.
+     - every corner, failing (pending)
+   * - R15
+     - The power-down row counted VCC only, while the mixer still sank the
+       100 uA reference in power-down.
+     - high
+     - The bench's reference source has the compliance of a chip's mirror,
+       the figure counts the IREF pin with VCC, and PD opens the reference
+       path.
+     - Bench ``conversion`` (row powerdown_current, every corner).
+     - every corner, failing (pending) until PD opens the path
+   * - R16
+     - The input common-mode loop was still moving in the conversion window
+       at the slow corners, and ``cmstep`` was judged at tt only.
+     - medium
+     - The windows of ``conversion``, ``band`` and ``ifband``, and the
+       conversion runs of ``noise`` and ``model``, start at 12 ns and refuse
+       a drifting XP/XN common mode or quad current. The step comes at
+       14 ns.
+     - ``tests/test_figures.py``, ``tests/test_model_bench.py``; row
+       cm_step_recovery at tt, slow_hot and slow_cold.
+     - every corner; cm_step_recovery failing at the slow corners (pending)
+   * - R17
+     - The planted fault meant to move a model figure stops the mixer
+       instead.
+     - medium
+     - A circuit slip that leaves the mixer converting and moves a named
+       model factor.
+     - A [[fault]] on a short bench.
+     - open
+   * - R18
+     - The model's P1dB is about 2 dB optimistic, because the quad's
+       current limit is missing.
+     - medium
+     - The quad's large-signal curve from a block deck.
+     - ``make records`` against the model.
+     - open
+   * - R19
+     - Two stimulus values are written in both a deck and the model bench.
+     - low
+     - The model bench passes them to its decks.
+     - A model test of a deck that lacks the value.
+     - open
+   * - R20
+     - The RF side of the core is not mirrored, and RFP carries 3.6% more
+       capacitance than RFN.
+     - low
+     - RF trunks, tabs and base resistors mirrored about the gm axis.
+     - The extracted capacitance of each differential pair.
+     - open
+   * - R21
+     - A larger VCC-to-VCM drop cannot give the feeds their headroom,
+       because the quad's base-collector voltage at slow_cold reaches its
+       limit first and the TIA's tail loses its current.
+     - high
+     - The drop stays near 0.30 V, the tail is widened, and the feeds
+       become PMOS wide enough for VDSAT + 50 mV or rppd resistors.
+     - Row headroom_margin, ``conversion``'s quad_vbc_v at slow_cold, and
+       ``noise`` with the feeds' share.
+     - quad_vbc_v every corner; the rest open
+   * - R22
+     - With the reference path open, the master mirror gate falls to VEE,
+       wake-up passes 50 ns and the start-up kick misfires.
+     - high
+     - The master gate precharged at release, the kick held from PD, a
+       smaller master gate, and CI's wake-up row at the slowest corner.
+     - Row wakeup_time, ``make wakeup``.
+     - open
