@@ -92,12 +92,17 @@ fast_cold   ff    1.26     -40       bcs            bcs
 ----------
 
 The figures below come from one run of ``.ci/run`` in a fresh clone of
-revision 7d47179 (doc/cpu_time.rst), which ran ``signoff run`` on
-signoff/core.toml and signoff/reimix.toml at the nominal trim code, and gave
-SIGNOFF PASS for both. The two runs before it, on revisions 8b6a093 and
-c370b5a with the same circuits, printed every figure the same. Every mixer bench
+revision 7fcb79c (doc/cpu_time.rst), which ran ``signoff run`` on
+signoff/core.toml and signoff/reimix.toml at the nominal trim code. The core
+gave SIGNOFF PASS. The mixer gave SIGNOFF FAIL, because three rows of the
+project's own are not met (section 8) and row wakeup_time gave no value with
+the bench reference source of that revision, a PMOS mirror with compliance,
+which the next revision replaced by the ideal source again
+(doc/notes/bench-reference-source-compliance.rst). Every mixer bench
 simulated the extracted core (capacitance only), with the transformer and
-the TIA as schematics. The loop bench (tia_loop) builds the TIA's
+the TIA as schematics. The gain windows start at 12 ns, once the input
+common-mode loop has settled, and refuse any drift of the IF, the XP/XN
+common mode and the quad current. The loop bench (tia_loop) builds the TIA's
 surroundings from the schematics of the quad, the transformer and the bias
 cell, and the core bench (core_gm) simulates the extraction alone. The
 behavioural model's figures are listed in section 5, and the row model gives
@@ -109,31 +114,34 @@ The figures at the four corners are listed in the following table.
 ============================================== ============ ======= ======== ========= =========
 Figure (bench)                                 Limit        tt      slow_hot slow_cold fast_cold
 ============================================== ============ ======= ======== ========= =========
-Conversion gain, 77 GHz, dB (conversion)       at least 6   13.17   11.49    12.03     12.77
-Gain at -40 dBm less gain at -30 dBm, dB       .            0.09    -0.09    0.03      0.39
-RF flatness, 76 to 81 GHz, dB (band)           at most 3    0.40    1.08     0.81      0.14
-IF flatness, 100 to 500 MHz, dB (ifband)       at most 3    0.18    0.43     0.22      0.07
-TIA phase margin, worst loop, deg (tia_loop)   at least 55  73.3    77.0     73.8      70.4
-DC power, mW (conversion)                      at most 20   14.13   13.00    13.03     15.21
-Quad current, LO running, mA (conversion)      .            2.07    2.04     2.08      1.97
-Worst feed against 1.0 mA, % (tia_loop)        below 5      1.3     3.0      2.3       3.1
-Trim law, worst code, % (conversion)           below 5      0.42    0.98     0.92      0.23
-Supply current in power-down, uA (conversion)  below 10     0.03    0.43     0.002     0.04
-Transformer transfer spread, dB (xfmr)         at most 1    0.14    0.86     0.52      0.77
-Model against transistors, dB (model)          at most 1    0.09    0.31     0.29      0.05
+Conversion gain, 77 GHz, dB (conversion)       at least 6   13.13   11.35    11.81     12.90
+Gain change, -30 against -40 dBm, dB           .            0.11    0.02     0.11      0.29
+RF flatness, 76 to 81 GHz, dB (band)           at most 3    0.40    1.09     0.82      0.13
+IF flatness, 100 to 500 MHz, dB (ifband)       at most 3    0.15    0.33     0.14      0.01
+TIA phase margin, worst loop, deg (tia_loop)   at least 55  73.3    77.1     74.2      70.4
+DC power, mW (conversion)                      at most 20   14.18   12.98    12.85     15.37
+Quad current, LO running, mA (conversion)      .            2.06    2.00     1.99      2.05
+Worst feed against 1.0 mA, % (tia_loop)        below 5      1.2     3.4      4.1       3.4
+Quad VBC at the LO peak, V (conversion)        .            0.160   0.139    0.264     0.127
+Trim law, worst code, % (conversion)           below 5      0.42    0.97     0.88      0.23
+VCC and IREF in power-down, uA (conversion)    below 10     99.9    100.0    98.2      100.4
+Worst VDS less VDSAT, mV (headroom)            at least 50  none    none     none      none
+Transformer transfer spread, dB (xfmr)         at most 1    0.14    0.86     0.53      0.77
+Model against transistors, dB (model)          at most 1    0.11    0.43     0.38      0.04
 ============================================== ============ ======= ======== ========= =========
 
-The figures that are taken at one corner are listed in the following table.
+The figures that are taken at fewer corners are listed in the following table.
 
 ================================================================ =============== ============
 Figure (bench)                                                   Limit           Value
 ================================================================ =============== ============
-LO-to-RF isolation, worst of 30 mismatch samples at tt, dB       at least 40     55.8
+LO-to-RF isolation, worst of 30 mismatch samples at tt, dB       at least 40     54.8
 (isolation)
-SSB noise figure at slow_hot, estimate from .noise, dB (noise)   at most 15,     12.08
+SSB noise figure at slow_hot, estimate from .noise, dB (noise)   at most 15,     12.12
                                                                  stretch 12
-Wake-up from PD with the LO running at slow_hot, ns (wakeup)     at most 50      35.9
-Input common-mode loop recovery, 100 uA step at tt, ns (cmstep)  at most 5       4.55
+Wake-up from PD with the LO running at slow_hot, ns (wakeup)     at most 50      none
+Common-mode step recovery, tt / slow_hot / slow_cold, ns         at most 5       4.29 / 6.63 / 5.20
+(cmstep)
 gm-stage current of the core alone, mA (core_gm, core.toml)      2.125 to 2.875  2.42 to 2.62
 ================================================================ =============== ============
 
@@ -144,9 +152,11 @@ collectors of a held-on switch pair, 3 dB for the image, and the TIA's
 transient in the same run. The model adds the same parts with its own gain.
 
 The limits of the power-down current, the trim law, the feed accuracy, the
-transfer spread, the wake-up time and the common-mode recovery are the
-project's own, judged at every corner like the specification's. The power
-is limited at tt only, and the noise figure at slow_hot only.
+transfer spread, the headroom, the wake-up time and the common-mode
+recovery are the project's own, judged like the specification's. The
+wake-up time is judged at slow_hot and the common-mode recovery at tt,
+slow_hot and slow_cold. The power is limited at tt only, and the noise
+figure at slow_hot only.
 
 5. Behavioural model
 --------------------
@@ -190,8 +200,12 @@ and out of XN, with the 0.5 pF load and one switch pair held on. The model
 takes T with the quad switching, because a pair held on is a heavier load
 and its T read 0.2 to 0.4 dB high against the conversion run.
 
-The model agrees with the transistors within 0.31 dB at every corner,
-inside the 1 dB limit and the 0.5 dB aim. Its noise figure at slow_hot is
+The table above comes from the run on revision 7d47179, whose transistor
+window was 5 to 15 ns, and there the model agreed with the transistors
+within 0.31 dB at every corner. In the run of section 4, with the window
+at 12 to 22 ns, it agrees within 0.43 dB (0.11, 0.43, 0.38 and 0.04 dB at
+tt, slow_hot, slow_cold and fast_cold), inside the 1 dB limit and the
+0.5 dB aim. Its noise figure at slow_hot is
 0.05 dB below that of bench ``noise``, and its 3-sigma isolation at tt
 (62.6 dB) lies between the worst (55.8 dB) and the median of the 30
 mismatch samples of bench ``isolation``. Its input P1dB misses the
@@ -251,29 +265,33 @@ matches its schematic in LVS.
 8. Open items and release
 -------------------------
 
-Every row of the specification and of the project's own that gates is met
-at every corner in the run of section 4. The items that remain are listed below,
-and the first is the one entry of ``signoff/pending``.
+Every locked row of the specification is met at every corner in the run of
+section 4. Three rows of the project's own are not met and stand in
+``signoff/pending``, so this revision is not signed off and no release is
+cut. The open items are listed below.
 
+- powerdown_current. The figure counts the current into the IREF pin with
+  VCC's, and the bias cell keeps the 100 uA reference on its master in
+  power-down, so the mixer draws 98 to 100 uA there against 10 uA. PD must
+  open the reference path, with the master gate precharged at release so
+  that wake-up stays within 50 ns.
+- headroom_margin. The TIA's feeds and loads, the VBP reference and the bias
+  cell's cascodes run in triode (doc/notes/headroom-triode-devices.rst).
+- cm_step_recovery. The input common-mode loop recovers from the 100 uA step
+  in 6.63 ns at slow_hot and 5.20 ns at slow_cold against 5 ns
+  (doc/notes/bench-cmstep-slow-corners.rst).
 - The feeds miss 1.0 mA by 8.6% at ff, 1.14 V and 125 C and by 6.0% with
   ss devices and best-case passives, two of the crossed corners of ``make
   crossings`` outside CI (doc/crossings.rst), against the project's own
-  limit of 5%. The input common-mode loop's offset moves their VSD by 43 mV
-  and 22 mV there. Three changes of the input loop met the feeds there but
-  lost phase margin or failed the common-mode step bench, so none was taken
-  (doc/notes/tia-feed-crossed-corners.rst).
-- The SSB noise figure estimate at slow_hot, 12.08 dB, misses the 12 dB
-  stretch row by 0.08 dB, and the model's input P1dB, -15.0 dBm at best,
-  misses the -6 dBm stretch row at every corner. Stretch rows gate nothing.
-- The gain at -30 dBm is 0.39 dB below that at -40 dBm at fast_cold, against
-  a design aim of 0.2 dB, which is no row (doc/notes/compression-fast-cold.rst).
+  limit of 5%. This is the triode feeds' dependence on the input loop's
+  offset (doc/notes/tia-feed-crossed-corners.rst).
+- The SSB noise figure estimate at slow_hot, 12.12 dB, misses the 12 dB
+  stretch row, and the model's input P1dB, -15.0 dBm at best, misses the
+  -6 dBm stretch row at every corner. Stretch rows gate nothing.
 - The model reaches its input P1dB 2.4 dB above the transistors at tt and
   1.4 dB above them at slow_hot, because it leaves out the quad's own
-  compression (doc/records.rst).
+  compression (doc/records.rst, from the records of revision 8b6a093).
 
-The release check, ``signoff run --release`` on signoff/core.toml and then
-on signoff/reimix.toml, was run once in the work tree on revision 8b6a093,
-and gave SIGNOFF PASS for both with every figure equal to that of section 4.
-The entry of ``signoff/pending`` is a key of the project's own, for a
-crossed corner outside both configurations, so the release check does not
-judge it, and it stays open.
+The release check was last run on revision 8b6a093, which was signed off.
+It was not run on this revision, and cannot pass while ``signoff/pending``
+holds rows of the configuration.

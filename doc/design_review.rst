@@ -339,7 +339,7 @@ and stands in ``signoff/pending`` or does not exist yet.
      - The power-down row counted VCC only, while the mixer still sank the
        100 uA reference in power-down.
      - high
-     - The bench's reference source has the compliance of a chip's mirror,
+     - The bench's reference source gets the compliance of a chip's mirror,
        the figure counts the IREF pin with VCC, and PD opens the reference
        path.
      - Bench ``conversion`` (row powerdown_current, every corner).

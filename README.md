@@ -53,51 +53,56 @@ The top-level pins of `reimix` are listed in the following table.
 
 ## 3. Results
 
-All figures below come from one run of `.ci/run` in a fresh clone of revision 7d47179 (13.6 minutes of wall time and 79.6 CPU minutes on an 8-core machine, doc/cpu_time.rst), which ran `signoff run` on signoff/core.toml and signoff/reimix.toml, at the nominal trim code. Every bench of the mixer simulated the extracted core (capacitance only, with its parallel MOS fingers merged), while the transformer and the TIA were schematics with estimated wire loads. The bench that printed each figure is named. The corners are tt (1.20 V, 27 C), slow_hot (ss, 1.14 V, 125 C), slow_cold (ss, 1.14 V, -40 C) and fast_cold (ff, 1.26 V, -40 C), with the kit's worst- or best-case resistors, capacitors and HBTs. The two runs before it, on revisions 8b6a093 and c370b5a with the same circuits, printed every figure the same.
+All figures below come from one run of `.ci/run` in a fresh clone of revision 7fcb79c (43.5 minutes of wall time and 212.2 CPU minutes, doc/cpu_time.rst), which ran `signoff run` on signoff/core.toml and signoff/reimix.toml at the nominal trim code. Every bench of the mixer simulated the extracted core (capacitance only, with its parallel MOS fingers merged), while the transformer and the TIA were schematics with estimated wire loads. The bench that printed each figure is named. The corners are tt (1.20 V, 27 C), slow_hot (ss, 1.14 V, 125 C), slow_cold (ss, 1.14 V, -40 C) and fast_cold (ff, 1.26 V, -40 C), with the kit's worst- or best-case resistors, capacitors and HBTs. The gain windows of the transistor runs are read from 12 ns on, once the input common-mode loop has settled from the operating point, and every window is refused while the IF, the XP/XN common mode or the quad current still drifts (doc/notes/bench-window-loop-settling.rst). That revision's bench reference source was a PMOS mirror with the compliance of a chip's, with which bench `wakeup` gave no value at slow_hot, bench `headroom` none at any corner, and the worst feed at slow_cold read 4.1% in place of 2.3% (doc/notes/bench-reference-source-compliance.rst). The revision after it put the ideal source back, with the meter that the power-down figure reads.
 
 The figures at the four corners are listed in the following table.
 
 | Figure (bench) | Limit | tt | slow_hot | slow_cold | fast_cold |
 |----------------|-------|----|----------|-----------|-----------|
-| Conversion gain at 77 GHz, dB (conversion) | at least 6 | 13.17 | 11.49 | 12.03 | 12.77 |
-| Gain at -40 dBm less gain at -30 dBm, dB (conversion) | | 0.09 | -0.09 | 0.03 | 0.39 |
-| RF flatness, 76 to 81 GHz, dB (band) | at most 3 | 0.40 | 1.08 | 0.81 | 0.14 |
-| IF flatness, 100 to 500 MHz, dB (ifband) | at most 3 | 0.18 | 0.43 | 0.22 | 0.07 |
-| IF buffer phase margin, worst loop, deg (tia_loop) | at least 55 | 73.3 | 77.0 | 73.8 | 70.4 |
-| IF buffer transimpedance at 100 MHz, ohm (tia_loop) | | 156 | 221 | 149 | 103 |
-| DC power, mW (conversion) | at most 20 at tt | 14.13 | 13.00 | 13.03 | 15.21 |
-| Quad current with the LO running, mA (conversion) | | 2.07 | 2.04 | 2.08 | 1.97 |
-| Feed current, both feeds, mA (conversion) | | 1.99 | 1.95 | 1.96 | 2.01 |
-| Worst feed against 1.0 mA, % (tia_loop) | below 5, own row | 1.3 | 3.0 | 2.3 | 3.1 |
-| gm-stage current per side, mA (conversion) | | 2.53 | 2.43 | 2.42 | 2.62 |
-| Worst trim code against the (6 + code)/10 law, % (conversion) | below 5, own row | 0.42 | 0.98 | 0.92 | 0.23 |
-| Supply current with PD asserted, uA (conversion) | below 10, own row | 0.03 | 0.43 | 0.002 | 0.04 |
-| Transformer transfer spread, 76 to 81 GHz, dB (xfmr) | at most 1, own row | 0.14 | 0.86 | 0.52 | 0.77 |
-| Model gain at -30 dBm, dB (model, from the model) | | 13.25 | 11.80 | 12.32 | 12.82 |
-| Model gain against the transistor run, dB (model) | at most 1 | 0.09 | 0.31 | 0.29 | 0.05 |
+| Conversion gain at 77 GHz, dB (conversion) | at least 6 | 13.13 | 11.35 | 11.81 | 12.90 |
+| Gain at -30 dBm less gain at -40 dBm, dB (conversion) |  | 0.11 | 0.02 | 0.11 | 0.29 |
+| RF flatness, 76 to 81 GHz, dB (band) | at most 3 | 0.40 | 1.09 | 0.82 | 0.13 |
+| IF flatness, 100 to 500 MHz, dB (ifband) | at most 3 | 0.15 | 0.33 | 0.14 | 0.01 |
+| IF buffer phase margin, worst loop, deg (tia_loop) | at least 55 | 73.3 | 77.1 | 74.2 | 70.4 |
+| DC power, mW (conversion) | at most 20 at tt | 14.18 | 12.98 | 12.85 | 15.37 |
+| Quad current with the LO running, mA (conversion) |  | 2.06 | 2.00 | 1.99 | 2.05 |
+| Feed current, both feeds, mA (conversion) |  | 2.01 | 1.94 | 1.94 | 2.05 |
+| Worst feed against 1.0 mA, % (tia_loop) | below 5, own row | 1.2 | 3.4 | 4.1 | 3.4 |
+| Quad base-collector voltage at the LO peak, V (conversion) | 0.40 aim at slow_cold | 0.160 | 0.139 | 0.264 | 0.127 |
+| gm-stage current per side, mA (conversion) |  | 2.52 | 2.42 | 2.38 | 2.63 |
+| Worst trim code against the (6 + code)/10 law, % (conversion) | below 5, own row | 0.42 | 0.97 | 0.88 | 0.23 |
+| VCC and IREF current with PD asserted, uA (conversion) | below 10, own row | 99.9 | 100.0 | 98.2 | 100.4 |
+| Worst VDS less VDSAT, mV (headroom) | at least 50, own row | not run | not run | not run | not run |
+| Transformer transfer spread, 76 to 81 GHz, dB (xfmr) | at most 1, own row | 0.14 | 0.86 | 0.53 | 0.77 |
+| Model gain at -30 dBm, dB (model, from the model) |  | 13.24 | 11.77 | 12.19 | 12.86 |
+| Model gain against the transistor run, dB (model) | at most 1 | 0.11 | 0.43 | 0.38 | 0.04 |
 | Input P1dB, dBm (model, from the model) | stretch -6 | -18.4 | -15.0 | -18.5 | -21.0 |
 
-The figures that are taken at one corner are listed in the following table.
+The figures that are taken at fewer corners are listed in the following table.
 
 | Figure (bench) | Limit | Value |
 |----------------|-------|-------|
-| LO-to-RF isolation, worst of 30 mismatch samples at tt, dB (isolation) | at least 40 | 55.8 |
-| SSB noise figure at slow_hot, estimate from .noise, dB (noise) | at most 15, stretch 12 | 12.08 |
-| Wake-up from PD with the LO running at slow_hot, ns (wakeup) | at most 50, own row | 35.9 |
-| Input common-mode loop recovery from a 100 uA step at tt, ns (cmstep) | at most 5, own row | 4.55 |
+| LO-to-RF isolation, worst of 30 mismatch samples at tt, dB (isolation) | at least 40 | 54.8 |
+| SSB noise figure at slow_hot, estimate from .noise, dB (noise) | at most 15, stretch 12 | 12.12 |
+| Wake-up from PD with the LO running at slow_hot, ns (wakeup) | at most 50, own row | no value |
 | gm-stage current per side of the core alone, mA (core_gm, signoff/core.toml) | 2.125 to 2.875, own row | 2.42 to 2.62 |
+| Input common-mode loop recovery from a 100 uA step, tt / slow_hot / slow_cold, ns (cmstep) | at most 5, own row | 4.29 / 6.63 / 5.20 |
 
-The core passes the kit's DRC deck with no error and matches its schematic in LVS (signoff/core.toml). The three planted faults are caught: the layout fault (one quad base on the other LO line) by LVS, the input common-mode loop's capacitor left out by the phase-margin row, and the transformer's secondary centre tap left floating, which moves the model's T, by the transfer-spread row.
+The core passes the kit's DRC deck with no error and matches its schematic in LVS, and its own gm-current row holds (signoff/core.toml, SIGNOFF PASS). The three planted faults are caught: the layout fault (one quad base on the other LO line) by LVS, the input common-mode loop's capacitor left out by the phase-margin row, and the transformer's secondary centre tap left floating by the transfer-spread row.
 
-The behavioural model (`reimix/model.py`) takes G_m, T, eta, Z_T and the DC curves of the gm stage and the TIA from block benches of the same netlists at each corner (bench `model`), and its gain at -30 dBm agrees with a transistor conversion run in the same bench within 0.33 dB at every corner. Its input P1dB misses the stretch row, which gates nothing. The datasheet (doc/datasheet.rst) gives the model's parameters and the long records of `make records`.
+The behavioural model (`reimix/model.py`) takes G_m, T, eta, Z_T and the DC curves of the gm stage and the TIA from block benches of the same netlists at each corner (bench `model`), and its gain at -30 dBm agrees with a transistor conversion run in the same bench within 0.43 dB at every corner. Its input P1dB misses the stretch row, which gates nothing. The datasheet (doc/datasheet.rst) gives the model's parameters and the long records of `make records`.
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis. It adds the RF path's .noise at 77 GHz into the collectors of a held-on switch pair (7.94 dB DSB at slow_hot), 3 dB for the image, and the IF buffer's .noise at 100 MHz referred to the input through the conversion gain measured in the same run. The feeds carry 53% of the IF buffer's noise power and the feedback resistors 31%. The estimate misses the 12 dB stretch row by 0.08 dB, which gates nothing.
+The noise figure is an estimate, because ngspice has no periodic noise analysis. It adds the RF path's .noise at 77 GHz into the collectors of a held-on switch pair (7.94 dB DSB at slow_hot), 3 dB for the image, and the IF buffer's .noise at 100 MHz referred to the input through the conversion gain measured in the same run. The feeds carry 53% of the IF buffer's noise power and the feedback resistors 31%. The estimate misses the 12 dB stretch row, which gates nothing.
 
 The phase margin and the transimpedance come from a block bench of the IF buffer with the quad, the transformer, the bias cell and the 0.5 pF load. Every loop is taken with the LO pins on the bench balun and with 1 pF to ground, each with the LO off and with one switch pair held on, and the worst is shown.
 
-The compression at fast_cold (0.39 dB) misses the design aim of 0.2 dB, which is no row. At two crossed corners (doc/crossings.rst) the feeds miss 1.0 mA by more than 5%, which stands in `signoff/pending` under a key of the project's own. Three changes of the input common-mode loop met the feeds there but lost phase margin or failed the common-mode step bench, so none was taken (doc/notes/tia-feed-crossed-corners.rst). No row of the configuration fails, so `signoff run` gives SIGNOFF PASS for both signoff/core.toml and signoff/reimix.toml.
+Three rows of the project's own are not met, and stand in `signoff/pending` with their reasons, so this revision is not signed off. In the run above, `signoff run` on signoff/reimix.toml gave SIGNOFF FAIL, because row wakeup_time gave no value with the compliant reference source. A configuration whose every failing row stands in `signoff/pending` gives SIGNOFF OPEN.
 
-The release check, `signoff run --release` on signoff/core.toml and then on signoff/reimix.toml, was run once in the work tree on revision 8b6a093 (not in a fresh clone), and gave SIGNOFF PASS for both, with every figure equal to that of the run in the tables above. The entry of `signoff/pending` is a key of the project's own, for a crossed corner outside both configurations, so the release check does not judge it, and the item stays open until the feeds are mended there.
+- powerdown_current. The figure counts the current into the IREF pin with VCC's. The bias cell keeps the 100 uA reference on its master in power-down, so the mixer draws about 100 uA there. PD must open the reference path, and the bench's reference source must get the compliance of a chip's mirror.
+- headroom_margin. Bench `headroom` reads every MOS's VDS less VDSAT at eight instants of an LO period with the LO running. The TIA's feeds and loads, the VBP reference and the bias cell's cascodes run in triode (no value, doc/notes/headroom-triode-devices.rst).
+- cm_step_recovery. The input common-mode loop recovers from the 100 uA step in 6.63 ns at slow_hot and 5.20 ns at slow_cold against 5 ns (4.29 ns at tt), doc/notes/bench-cmstep-slow-corners.rst.
+
+At two crossed corners (doc/crossings.rst) the feeds miss 1.0 mA by more than 5%, which stands in `signoff/pending` under a key of the project's own (doc/notes/tia-feed-crossed-corners.rst). The release check was not run on this revision, and it cannot pass while `signoff/pending` holds rows of the configuration.
 
 ## 4. Use
 
