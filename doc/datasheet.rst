@@ -276,7 +276,9 @@ cut. The open items are listed below.
   open the reference path, with the master gate precharged at release so
   that wake-up stays within 50 ns.
 - headroom_margin. The TIA's feeds and loads, the VBP reference and the bias
-  cell's cascodes run in triode (doc/notes/headroom-triode-devices.rst).
+  cell's cascodes run in triode. The run of section 4 gave no value, and
+  bench ``headroom`` run alone on revision b74196f at tt gave -77.5 mV, with
+  the TIA's load xml2 worst (doc/notes/headroom-triode-devices.rst).
 - cm_step_recovery. The input common-mode loop recovers from the 100 uA step
   in 6.63 ns at slow_hot and 5.20 ns at slow_cold against 5 ns
   (doc/notes/bench-cmstep-slow-corners.rst).

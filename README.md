@@ -72,7 +72,7 @@ The figures at the four corners are listed in the following table.
 | gm-stage current per side, mA (conversion) |  | 2.52 | 2.42 | 2.38 | 2.63 |
 | Worst trim code against the (6 + code)/10 law, % (conversion) | below 5, own row | 0.42 | 0.97 | 0.88 | 0.23 |
 | VCC and IREF current with PD asserted, uA (conversion) | below 10, own row | 99.9 | 100.0 | 98.2 | 100.4 |
-| Worst VDS less VDSAT, mV (headroom) | at least 50, own row | not run | not run | not run | not run |
+| Worst VDS less VDSAT, mV (headroom) | at least 50, own row | no value | no value | no value | no value |
 | Transformer transfer spread, 76 to 81 GHz, dB (xfmr) | at most 1, own row | 0.14 | 0.86 | 0.53 | 0.77 |
 | Model gain at -30 dBm, dB (model, from the model) |  | 13.24 | 11.77 | 12.19 | 12.86 |
 | Model gain against the transistor run, dB (model) | at most 1 | 0.11 | 0.43 | 0.38 | 0.04 |
@@ -99,7 +99,7 @@ The phase margin and the transimpedance come from a block bench of the IF buffer
 Three rows of the project's own are not met, and stand in `signoff/pending` with their reasons, so this revision is not signed off. In the run above, `signoff run` on signoff/reimix.toml gave SIGNOFF FAIL, because row wakeup_time gave no value with the compliant reference source. A configuration whose every failing row stands in `signoff/pending` gives SIGNOFF OPEN.
 
 - powerdown_current. The figure counts the current into the IREF pin with VCC's. The bias cell keeps the 100 uA reference on its master in power-down, so the mixer draws about 100 uA there. PD must open the reference path, and the bench's reference source must get the compliance of a chip's mirror.
-- headroom_margin. Bench `headroom` reads every MOS's VDS less VDSAT at eight instants of an LO period with the LO running. The TIA's feeds and loads, the VBP reference and the bias cell's cascodes run in triode (no value, doc/notes/headroom-triode-devices.rst).
+- headroom_margin. Bench `headroom` reads every MOS's VDS less VDSAT at eight instants of an LO period with the LO running. The TIA's feeds and loads, the VBP reference and the bias cell's cascodes run in triode. The run above gave no value (doc/notes/bench-reference-source-compliance.rst). Run alone on revision b74196f at tt (`signoff sim signoff/reimix.toml headroom --corner tt`), the bench gave -77.5 mV, the TIA's load xml2 worst and the bias cell's worst -66.8 mV (doc/notes/headroom-triode-devices.rst).
 - cm_step_recovery. The input common-mode loop recovers from the 100 uA step in 6.63 ns at slow_hot and 5.20 ns at slow_cold against 5 ns (4.29 ns at tt), doc/notes/bench-cmstep-slow-corners.rst.
 
 At two crossed corners (doc/crossings.rst) the feeds miss 1.0 mA by more than 5%, which stands in `signoff/pending` under a key of the project's own (doc/notes/tia-feed-crossed-corners.rst). The release check was not run on this revision, and it cannot pass while `signoff/pending` holds rows of the configuration.
