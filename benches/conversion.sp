@@ -28,7 +28,7 @@ xbrf     rfi    RFP    RFN    balun
 vlo      los    0      dc 0 sin(0 {alo} {flo})
 rlo      los    loi    100
 xblo     loi    LOP    LON    balun
-xctl     IREF   PD     TRIM0  TRIM1  TRIM2  controls  code={code} pd={pd}
+xctl     IREF   PD     TRIM0  TRIM1  TRIM2  metered_controls  code={code} pd={pd}
 
 * ---------------------------------------------------------------------------
 * Mixer and IF load

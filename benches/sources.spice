@@ -22,11 +22,7 @@ kbalun      lprimary lsecondary 0.999
 .subckt controls IREF PD TRIM0 TRIM1 TRIM2 params: code=4 pd=0
 vrail    rail   0      {vdd}
 
-iref     rail   iref_out 100u
-
-* i(v.xctl.viref) is the current into the IREF pin, positive inward
-viref    iref_out IREF  0
-
+iref     rail   IREF   100u
 vpd      pds    0      {pd*vdd}
 rpd      pds    PD     1k
 vtrim0   t0s    0      {vdd*(code-2*floor(code/2))}
@@ -36,3 +32,14 @@ rtrim1   t1s    TRIM1  1k
 vtrim2   t2s    0      {vdd*floor(code/4)}
 rtrim2   t2s    TRIM2  1k
 .ends controls
+
+* ---------------------------------------------------------------------------
+* Controls with a meter on the IREF pin
+* ---------------------------------------------------------------------------
+* i(v.xctl.viref) is the current into the IREF pin, positive inward. Only
+* the conversion deck takes the meter, because the model's eta deck lost
+* its operating point at tt with it in every bench's controls.
+.subckt metered_controls IREF PD TRIM0 TRIM1 TRIM2 params: code=4 pd=0
+xsource  iref_out PD   TRIM0  TRIM1  TRIM2  controls  code={code} pd={pd}
+viref    iref_out IREF 0
+.ends metered_controls

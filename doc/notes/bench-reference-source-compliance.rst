@@ -26,3 +26,11 @@ so that the power-down figure still counts the current into the IREF pin.
 The compliant source belongs with the bias cell that opens the reference
 path, and the headroom bench must then leave the bench's own devices out.
 Until then the row powerdown_current stands in signoff/pending.
+
+The whole ``.ci/run`` on revision b74196f, with the meter inside every
+bench's ``controls``, then lost the operating point of the model's eta deck
+at tt ("Timestep too small" at a gm device), so model_agreement gave no
+value there. The meter now sits in ``metered_controls``, which only the
+conversion deck takes, and every other deck has the reference source of the
+signed-off revision again. That change was checked with a short deck of
+the meter alone, not with a whole run.
