@@ -4,18 +4,20 @@ bias cell bench
 * bias.sp: bias cell currents, trim law and power-down
 * ===========================================================================
 
+.include benches/sources.spice
+
 * ---------------------------------------------------------------------------
 * Supplies
 * ---------------------------------------------------------------------------
 * The reference loads and the IREF source have rails of their own, so icc
-* holds the cell's current and ipd the cell's and the gm collectors'.
+* holds the cell's current, and ipd the cell's, the gm collectors' and the
+* IREF pin's. The controls' own pin drives are left on spare nodes.
 vsupply   vcc       0         {vdd}
 vcell     vcc       vcc_cell  0
 vcol1     vcc       col1      0
 vcol2     vcc       col2      0
 vload     vload     0         {vdd}
-vref      vref      0         {vdd}
-iref      vref      iref      100u
+xctl      iref pd_idle t0_idle t1_idle t2_idle                 controls  code=4 pd=0
 
 * ---------------------------------------------------------------------------
 * Control pins
@@ -41,16 +43,17 @@ xdut      iref pd trim0 trim1 trim2 vbg vbp vbn vcm vcc_cell 0  bias
 xgm       rfp rfn col1 col2 vbg 0                               gm_stage
 
 * Copies of the TIA reference devices read the VBP and VBN currents. The
-* VBP copy has its drain at VCM, as the feeds do, through a bench buffer.
+* VBP copy is xmpd's size, which carries 92 of the reference's 100 uA, and
+* has its drain at VCM, as the feeds do, through a bench buffer.
 evcm      vcm_copy  0         vcm      0        1
 vbp_meter vbp_drain vcm_copy  0
-xmp_load  vbp_drain vbp       vload    vload    sg13_lv_pmos  w=8u  l=0.5u  ng=2  as=2.72p  ad=2.72p  ps=17.36u  pd=17.36u
+xmp_load  vbp_drain vbp       vload    vload    sg13_lv_pmos  w=96u l=0.25u ng=12 as=19.04p ad=16.32p ps=116.8u pd=100.1u
 vbn_meter vload     vbn_drain 0
 xmn_load  vbn_drain vbn       0        0        sg13_lv_nmos  w=4u  l=0.5u  ng=2  as=1.36p  ad=1.36p  ps=9.36u   pd=9.36u
 
 .control
 option method=gear reltol=1e-4
-save i(vcell) i(vcol1) i(vcol2) i(vbp_meter) i(vbn_meter) v(vbg) v(vcm) v(vcc_cell)
+save i(vcell) i(vcol1) i(vcol2) i(vbp_meter) i(vbn_meter) i(v.xctl.viref) v(vbg) v(vcm) v(vcc_cell)
 tran 1n 3u
 
 * ---------------------------------------------------------------------------
@@ -63,7 +66,7 @@ let icell = i(vcell)
 let drop = v(vcc_cell) - v(vcm)
 let ibp = i(vbp_meter)
 let ibn = i(vbn_meter)
-let ipd = i(vcell) + i(vcol1) + i(vcol2)
+let ipd = i(vcell) + i(vcol1) + i(vcol2) + i(v.xctl.viref)
 
 let igm = sentinel
 meas tran igm avg icol from=0.25u to=0.3u

@@ -4,46 +4,106 @@
 
 .subckt bias IREF PD TRIM0 TRIM1 TRIM2 VBG VBP VBN VCM VCC VEE
 
+* Every mirror and cascode keeps VDS at least 50 mV above VDSAT at the
+* sign-off and crossed corners. Switches, inverters and the two kicks'
+* comparators (xkc, xk, xks and xmn7, xkvc, xkvi, xkvn, xkv) are not
+* current sources and are left out.
+
+* ---------------------------------------------------------------------------
+* Reference input
+* ---------------------------------------------------------------------------
+* PD opens the reference path here, so the bench's reference mirror runs
+* into its rail and IREF carries only leakage. The pin sits at 0.55 V to
+* 0.95 V, so both halves of the gate are needed.
+xsrp   reference     PD            IREF          VCC           sg13_lv_pmos  w=32u  l=0.13u ng=8  as=10.88p ad=10.88p ps=69.44u pd=69.44u
+xsrn   reference     pd_bar        IREF          VEE           sg13_lv_nmos  w=16u  l=0.13u ng=4  as=5.44p  ad=5.44p  ps=34.72u pd=34.72u
+xsrl   reference     PD            VEE           VEE           sg13_lv_nmos  w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
 * ---------------------------------------------------------------------------
 * Reference mirror
 * ---------------------------------------------------------------------------
-* IREF is the cell's only bias, so it has no second state and needs no
-* start-up circuit. One 4u/2u finger carries 6.25 uA, low enough for the
-* master to saturate near 0.2 V and leave the copy under VBP room for its
-* cascode at slow_hot.
-xmn0   sink0         mirror_gate   VEE           VEE           sg13_lv_nmos  w=64u  l=2u    ng=16 as=21.76p ad=21.76p ps=138.9u pd=138.9u
-xmn1   sink1         mirror_gate   VEE           VEE           sg13_lv_nmos  w=64u  l=2u    ng=16 as=21.76p ad=21.76p ps=138.9u pd=138.9u
-xmn2   sink2         mirror_gate   VEE           VEE           sg13_lv_nmos  w=160u l=2u    ng=40 as=54.4p  ad=54.4p  ps=347.2u pd=347.2u
-xmn3   sink3         mirror_gate   VEE           VEE           sg13_lv_nmos  w=32u  l=2u    ng=8  as=10.88p ad=10.88p ps=69.44u pd=69.44u
-xmn4   sink4         mirror_gate   VEE           VEE           sg13_lv_nmos  w=32u  l=2u    ng=8  as=10.88p ad=10.88p ps=69.44u pd=69.44u
+* The master's cascode cannot have its drain at the mirror gate: at ff,
+* 1.14 V and 125 C the gate is 0.26 V, less than the two VDSAT and their
+* margins. A follower from VCC drives the gate one VGS below the reference
+* node instead, which leaves the cascode 0.2 V at least. At release the
+* follower charges the 74 um2 of mirror gate from VCC, and it lets go as
+* the master takes the reference current, so no charge comes from the
+* 100 uA. xrf sets 110 to 160 uA of follower current. A PMOS switch in the
+* follower's drain would save the 2 uA that it leaks in power-down at ff
+* and 125 C, but made the operating point fail with KLU at slow MOS, 1.14 V
+* and -40 C.
+xmf    VCC           reference     mirror_gate   VEE           sg13_lv_nmos  w=44u  l=0.5u  ng=11 as=14.96p ad=14.96p ps=95.48u pd=95.48u
+xrf    mirror_gate   VEE           VEE                         rppd          w=1u   l=9.6u
 
-* Low-voltage cascodes hold every sink at the master's VDS, because VBP
-* runs from 0.28 V at slow_hot to 0.54 V at fast_cold. xmsh lifts IREF,
-* the cascode gate, one VGS above the mirror gate. That VGS, 0.29 V at
-* fast_hot_low to 0.48 V at slow_cold, keeps both the master's cascode and
-* the copy under VBP saturated.
-xmsh   IREF          IREF          mirror_gate   VEE           sg13_lv_nmos  w=32u  l=0.5u  ng=8  as=10.88p ad=10.88p ps=69.44u pd=69.44u
-xmc0   mirror_gate   IREF          sink0         VEE           sg13_lv_nmos  w=32u  l=0.13u ng=8  as=6.8p   ad=5.44p  ps=43.4u  pd=34.72u
+* 0.5 pF makes the reference node the loop's dominant pole. Without it
+* the master rings for 10 ns after release, undershooting to 0.21 V.
+xcref  reference     VEE                                       cap_cmim      w=18u  l=18u
 
-* The copies' cascodes are the power-down switches. Their gate is pulled to
-* VEE in power-down, so the sinks are cut at their drains and IREF keeps
-* its master.
-xmc1   VBP           cascode_gate  sink1         VEE           sg13_lv_nmos  w=32u  l=0.13u ng=8  as=6.8p   ad=5.44p  ps=43.4u  pd=34.72u
-xmc2   replica_gate  cascode_gate  sink2         VEE           sg13_lv_nmos  w=80u  l=0.13u ng=20 as=14.96p ad=13.6p  ps=95.48u pd=86.8u
-xmc3   vbn_gate      cascode_gate  sink3         VEE           sg13_lv_nmos  w=16u  l=0.13u ng=4  as=4.08p  ad=2.72p  ps=26.04u pd=17.36u
-xmc4   vbp_cascode   cascode_gate  sink4         VEE           sg13_lv_nmos  w=16u  l=0.13u ng=4  as=4.08p  ad=2.72p  ps=26.04u pd=17.36u
+* The clamp is a switch at VCC. At the cold corners, where the reference
+* node rises to 0.93 V, it holds the master's cascode drain near 0.6 V, as
+* the copies' drains are, so the cascode's DIBL does not skew the copies.
+xscl   reference     pd_bar        master_drain  VEE           sg13_lv_nmos  w=32u  l=0.13u ng=8  as=10.88p ad=10.88p ps=69.44u pd=69.44u
+xmc0   master_drain  cascode_gate  sink0         VEE           sg13_lv_nmos  w=128u l=0.25u ng=32 as=43.52p ad=43.52p ps=277.8u pd=277.8u
 
-* Trip current of the start-up pull-down. Its cascode stays on in
-* power-down, as the master's does, so that kick_sense starts low.
-xmn5   sink5         mirror_gate   VEE           VEE           sg13_lv_nmos  w=8u   l=2u    ng=2  as=2.72p  ad=2.72p  ps=17.36u pd=17.36u
-xmc5   kick_sense    IREF          sink5         VEE           sg13_lv_nmos  w=4u   l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+* One 4u/0.5u finger carries 12.5 uA: a tenth of the old gate area. The
+* short gate keeps VDSAT to 0.18 V at 125 C, which xmc1's sink needs, and
+* the cascodes hold the copies within 1.2% of the master.
+xmn0   sink0         mirror_gate   mirror_source VEE           sg13_lv_nmos  w=32u  l=0.5u  ng=8  as=10.88p ad=10.88p ps=69.44u pd=69.44u
+xmn1   sink1         mirror_gate   mirror_source VEE           sg13_lv_nmos  w=32u  l=0.5u  ng=8  as=10.88p ad=10.88p ps=69.44u pd=69.44u
+xmn2   sink2         mirror_gate   mirror_source VEE           sg13_lv_nmos  w=40u  l=0.5u  ng=10 as=13.6p  ad=13.6p  ps=86.8u  pd=86.8u
+xmn3   sink3         mirror_gate   mirror_source VEE           sg13_lv_nmos  w=16u  l=0.5u  ng=4  as=5.44p  ad=5.44p  ps=34.72u pd=34.72u
+* xmn4 only sets the VBP cascode's gate level, so it drains into that
+* diode directly: a cascode there had no headroom at the slow corners.
+xmn4   vbp_cascode   mirror_gate   mirror_source VEE           sg13_lv_nmos  w=16u  l=0.5u  ng=4  as=5.44p  ad=5.44p  ps=34.72u pd=34.72u
+xmn5   sink5         mirror_gate   mirror_source VEE           sg13_lv_nmos  w=4u   l=0.5u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+
+* Cascodes at 128u/0.25u per 100 uA. xmc1 drains into vbp_sink, 0.47 V
+* above VEE at slow MOS and 125 C: its VDSAT of 0.15 V and the sink's
+* 0.18 V both fit there with 70 mV each.
+xmc1   vbp_sink      cascode_gate  sink1         VEE           sg13_lv_nmos  w=128u l=0.25u ng=32 as=43.52p ad=43.52p ps=277.8u pd=277.8u
+xmc2   replica_gate  cascode_gate  sink2         VEE           sg13_lv_nmos  w=160u l=0.25u ng=40 as=54.4p  ad=54.4p  ps=347.2u pd=347.2u
+xmc3   vbn_gate      cascode_gate  sink3         VEE           sg13_lv_nmos  w=64u  l=0.25u ng=16 as=21.76p ad=21.76p ps=138.9u pd=138.9u
+xmc5   kick_sense    cascode_gate  sink5         VEE           sg13_lv_nmos  w=16u  l=0.25u ng=4  as=5.44p  ad=5.44p  ps=34.72u pd=34.72u
+
+* ---------------------------------------------------------------------------
+* Cascode gate
+* ---------------------------------------------------------------------------
+* The sinks' VDSAT rises from 0.12 V at -40 C to 0.18 V at 125 C. A narrow
+* diode of the cascode's own type, 21 times as dense, on a small rppd puts
+* the sinks at that VDSAT plus 70 to 95 mV, because the density term grows
+* with temperature. 25 uA from a copy of the mirror feeds it.
+xmn6   replica_bias  mirror_gate   mirror_source VEE           sg13_lv_nmos  w=8u   l=0.5u  ng=2  as=2.72p  ad=2.72p  ps=17.36u pd=17.36u
+xmp6   replica_bias  replica_bias  VCC           VCC           sg13_lv_pmos  w=16u  l=0.5u  ng=4  as=5.44p  ad=5.44p  ps=34.72u pd=34.72u
+xmp7   cascode_gate  replica_bias  VCC           VCC           sg13_lv_pmos  w=16u  l=0.5u  ng=4  as=5.44p  ad=5.44p  ps=34.72u pd=34.72u
+xmcr   cascode_gate  cascode_gate  replica_source VEE          sg13_lv_nmos  w=1.5u l=0.25u ng=1  as=0.51p  ad=0.51p  ps=3.68u  pd=3.68u
+xrp    replica_source replica_low  VEE                         rppd          w=1u   l=1.5u
+
+* ---------------------------------------------------------------------------
+* Power-down of the mirror
+* ---------------------------------------------------------------------------
+* The cascode gate is held at VCC in power-down, so the cascodes are on at
+* release and only the mirror gate has to move. The mirror's common source
+* switch then stops the 8 uA that the mirror would leak at ff and 125 C
+* into the pulled-up lines. xrsm keeps that node defined with PD high and
+* lets the leakage lift it by a few tens of mV, which stops it.
+xscp   cascode_gate  pd_bar        VCC           VCC           sg13_lv_pmos  w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
+* Nodes that lie between open switches in power-down are held, the
+* master's cascode drain at VEE and the replica bias at VCC. Left floating,
+* they made the power-down operating point fail with KLU at slow MOS,
+* 1.14 V and -40 C, and at ff, 1.14 V and 125 C.
+xsml   master_drain  PD            VEE           VEE           sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xsbh   replica_bias  pd_bar        VCC           VCC           sg13_lv_pmos  w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xsrs   replica_low   pd_bar        VEE           VEE           sg13_lv_nmos  w=4u   l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+xsm    mirror_source pd_bar        VEE           VEE           sg13_lv_nmos  w=200u l=0.13u ng=50 as=68p    ad=68p    ps=434u   pd=434u
+xrsm   mirror_source VEE           VEE                         rppd          w=0.5u l=38u
 
 * ---------------------------------------------------------------------------
 * VBN source
 * ---------------------------------------------------------------------------
-* half-size master at 50 uA, same finger as the TIA reference
-xmp0   vbn_gate      vbn_gate      VCC           VCC           sg13_lv_pmos  w=4u   l=0.5u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-xmp1   VBN           vbn_gate      VCC           VCC           sg13_lv_pmos  w=8u   l=0.5u  ng=2  as=2.72p  ad=2.72p  ps=17.36u pd=17.36u
+* Wide enough that vbn_gate leaves xmc3 its margin at slow_cold
+xmp0   vbn_gate      vbn_gate      VCC           VCC           sg13_lv_pmos  w=16u  l=0.5u  ng=4  as=5.44p  ad=5.44p  ps=34.72u pd=34.72u
+xmp1   VBN           vbn_gate      VCC           VCC           sg13_lv_pmos  w=32u  l=0.5u  ng=8  as=10.88p ad=10.88p ps=69.44u pd=69.44u
 
 * ---------------------------------------------------------------------------
 * TIA reference devices
@@ -51,12 +111,18 @@ xmp1   VBN           vbn_gate      VCC           VCC           sg13_lv_pmos  w=8
 * The TIA mirrors these two with the same l.
 xmnd   VBN           VBN           VEE           VEE           sg13_lv_nmos  w=4u   l=0.5u  ng=2  as=1.36p  ad=1.36p  ps=9.36u  pd=9.36u
 
-* The VBP reference runs at the feeds' own VSD. Its cascode gate sits one
-* VSG below VCM, from a half-width diode that carries the VCM current, so
-* the reference drain (vbp_drain) follows VCM at every corner.
-xmpd   vbp_drain     VBP           VCC           VCC           sg13_lv_pmos  w=8u   l=0.5u  ng=2  as=2.72p  ad=2.72p  ps=17.36u pd=17.36u
-xmpc   VBP           vbp_cascode   vbp_drain     VCC           sg13_lv_pmos  w=32u  l=0.5u  ng=8  as=10.88p ad=10.88p ps=69.44u pd=69.44u
-xmpe   vbp_cascode   vbp_cascode   VCM           VCC           sg13_lv_pmos  w=16u  l=0.5u  ng=4  as=5.44p  ad=5.44p  ps=34.72u pd=34.72u
+* The VBP reference copies the feeds at their own density and VSD. Its
+* cascode gate sits one VSG below VCM, from a half-current diode that
+* carries the VCM current, so vbp_drain follows VCM. The feeds' VSG is
+* only 0.32 V at fast_hot_low, too little for a cascode that drains into
+* VBP, so xmpc drains into the sink node vbp_sink instead. xmpu and xrls
+* hold vbp_sink 0.2 to 0.3 V below VBP with a twelfth of the current, and
+* xmpd carries the other 92 uA.
+xmpd   vbp_drain     VBP           VCC           VCC           sg13_lv_pmos  w=96u  l=0.25u ng=12 as=19.04p ad=16.32p ps=116.8u pd=100.1u
+xmpu   VBP           VBP           VCC           VCC           sg13_lv_pmos  w=8u   l=0.25u ng=1  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+xrls   VBP           vbp_sink      VEE                         rppd          w=0.5u l=56u
+xmpc   vbp_sink      vbp_cascode   vbp_drain     VCC           sg13_lv_pmos  w=128u l=0.25u ng=32 as=23.12p ad=21.76p ps=147.6u pd=138.9u
+xmpe   vbp_cascode   vbp_cascode   VCM           VCC           sg13_lv_pmos  w=64u  l=0.25u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u
 
 * ---------------------------------------------------------------------------
 * VCM drop
@@ -69,32 +135,51 @@ xccm   VCM           VCC                                       cap_cmim      w=1
 * ---------------------------------------------------------------------------
 * Replica feed and trim legs
 * ---------------------------------------------------------------------------
-* One 80u/2u unit carries 60 uA, so code 4 puts 10 units (600 uA) into the
-* replica. Wide long devices stay saturated with VCC - VBG near 0.2 V. The
-* master is four units at 250 uA, for the gm that settles replica_gate after
-* power-down.
-xmpr   replica_gate  replica_gate  source_master VCC           sg13_lv_pmos  w=320u l=2u    ng=32 as=108.8p ad=108.8p ps=661.8u pd=661.8u
-xmpb   VBG           replica_gate  source_base   VCC           sg13_lv_pmos  w=480u l=2u    ng=48 as=163.2p ad=163.2p ps=992.6u pd=992.6u
-xmpt0  VBG           replica_gate  source0       VCC           sg13_lv_pmos  w=80u  l=2u    ng=8  as=27.2p  ad=27.2p  ps=165.4u pd=165.4u
-xmpt1  VBG           replica_gate  source1       VCC           sg13_lv_pmos  w=160u l=2u    ng=16 as=54.4p  ad=54.4p  ps=330.9u pd=330.9u
-xmpt2  VBG           replica_gate  source2       VCC           sg13_lv_pmos  w=320u l=2u    ng=32 as=108.8p ad=108.8p ps=661.8u pd=661.8u
+* One 80u/1.5u unit carries 60 uA, so code 4 puts 10 units (600 uA) into
+* the replica. The 1.5u length keeps VSD 53 mV above VDSAT at slow_cold,
+* where VCC - VBG is 0.21 V, and cuts the gate that the kick pulls down by a
+* quarter. 1u gives 70 mV, but then the legs drive VBG so hard in the first
+* iterations from zero that the gm pair's self-heating returns NaN and the
+* operating point fails with KLU. The master is two units at 125 uA; with
+* four it failed in the same way.
+xmpr   replica_gate  replica_gate  source_master VCC           sg13_lv_pmos  w=160u l=1.5u  ng=16 as=54.4p  ad=54.4p  ps=330.9u pd=330.9u
+xmpb   VBG           replica_gate  source_base   VCC           sg13_lv_pmos  w=480u l=1.5u  ng=48 as=163.2p ad=163.2p ps=992.6u pd=992.6u
+xmpt0  VBG           replica_gate  source0       VCC           sg13_lv_pmos  w=80u  l=1.5u  ng=8  as=27.2p  ad=27.2p  ps=165.4u pd=165.4u
+xmpt1  VBG           replica_gate  source1       VCC           sg13_lv_pmos  w=160u l=1.5u  ng=16 as=54.4p  ad=54.4p  ps=330.9u pd=330.9u
+xmpt2  VBG           replica_gate  source2       VCC           sg13_lv_pmos  w=320u l=1.5u  ng=32 as=108.8p ad=108.8p ps=661.8u pd=661.8u
 
 * Trim bits switch the legs at their sources, since a gate switch sits near
 * threshold at slow_cold and settles in microseconds. Every unit, the master
 * included, has 20u of switch a unit, so the switch drops cancel.
-xsw    source_master VEE           VCC           VCC           sg13_lv_pmos  w=80u  l=0.13u ng=8  as=27.2p  ad=27.2p  ps=165.4u pd=165.4u
+xsw    source_master VEE           VCC           VCC           sg13_lv_pmos  w=40u  l=0.13u ng=4  as=13.6p  ad=13.6p  ps=82.72u pd=82.72u
 xswb   source_base   VEE           VCC           VCC           sg13_lv_pmos  w=120u l=0.13u ng=12 as=40.8p  ad=40.8p  ps=248.2u pd=248.2u
 xsw0   source0       trim0_bar     VCC           VCC           sg13_lv_pmos  w=20u  l=0.13u ng=2  as=6.8p   ad=6.8p   ps=41.36u pd=41.36u
 xsw1   source1       trim1_bar     VCC           VCC           sg13_lv_pmos  w=40u  l=0.13u ng=4  as=13.6p  ad=13.6p  ps=82.72u pd=82.72u
 xsw2   source2       trim2_bar     VCC           VCC           sg13_lv_pmos  w=80u  l=0.13u ng=8  as=27.2p  ad=27.2p  ps=165.4u pd=165.4u
 
-* Start-up pull-down. replica_gate carries about 2700 um2 of gate and sits
+* Start-up pull-down. replica_gate carries about 1800 um2 of gate and sits
 * at VCC in power-down. xk pulls it down until the master runs at 80% of its
-* 250 uA, when xkc outruns the 12.5 uA of xmn5 and turns xk off. The
-* master then settles the rest with the gm of 250 uA.
-xkc    kick_sense    replica_gate  VCC           VCC           sg13_lv_pmos  w=21u  l=2u    ng=2  as=7.14p  ad=7.14p  ps=43.4u  pd=43.4u
+* 125 uA, when xkc outruns the 12.5 uA of xmn5 and turns xk off. The
+* master then settles the rest with the gm of 125 uA. xkh holds kick_sense
+* low through power-down, so the kick starts armed whatever the mirror
+* gate does at release.
+xkc    kick_sense    replica_gate  VCC           VCC           sg13_lv_pmos  w=21u  l=1.5u  ng=2  as=7.14p  ad=7.14p  ps=43.4u  pd=43.4u
 xk     kick_drain    kick_sense    replica_gate  VCC           sg13_lv_pmos  w=40u  l=0.13u ng=4  as=10.9p  ad=10.9p  ps=86.7u  pd=86.7u
 xks    kick_drain    pd_bar        VEE           VEE           sg13_lv_nmos  w=20u  l=0.13u ng=4  as=5.44p  ad=5.44p  ps=43.4u  pd=43.4u
+xkh    kick_sense    PD            VEE           VEE           sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+
+* VBP kick. VBP sits at VCC in power-down, and at release xmc1's 100 uA
+* reaches the 5 pF of TIA feed gates only through the VBP reference's drop
+* resistor, which took 80 ns. xkvc, a quarter of xmpd, outruns the
+* 12.5 uA of xmn7 once VBP is down to about half of its final current,
+* and until then xkv pulls VBP down. xkvh holds the comparator low through
+* power-down, so the kick starts armed.
+xmn7   vbp_kick      mirror_gate   mirror_source VEE           sg13_lv_nmos  w=4u   l=0.5u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+xkvc   vbp_kick      VBP           VCC           VCC           sg13_lv_pmos  w=24u  l=0.25u ng=3  as=5.44p  ad=5.44p  ps=33.4u  pd=33.4u
+xkvi   vbp_kick_bar  vbp_kick      VCC           VCC           sg13_lv_pmos  w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xkvn   vbp_kick_bar  vbp_kick      VEE           VEE           sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xkv    VBP           vbp_kick_bar  kick_drain    VEE           sg13_lv_nmos  w=2u   l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xkvh   vbp_kick      PD            VEE           VEE           sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 
 * trim bit inverters
 xip0   trim0_bar     TRIM0         VCC           VCC           sg13_lv_pmos  w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
@@ -128,14 +213,10 @@ xcbg   VBG           VEE                                       cap_cmim      w=2
 * ---------------------------------------------------------------------------
 * Power-down
 * ---------------------------------------------------------------------------
-xpip   pd_bar        PD            VCC           VCC           sg13_lv_pmos  w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xpin   pd_bar        PD            VEE           VEE           sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+* pd_bar drives about 330u of switch gate, so the inverter is 8u/4u.
+xpip   pd_bar        PD            VCC           VCC           sg13_lv_pmos  w=8u   l=0.13u ng=2  as=2.72p  ad=2.72p  ps=17.36u pd=17.36u
+xpin   pd_bar        PD            VEE           VEE           sg13_lv_nmos  w=4u   l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 
-* The cascode gate inverter runs from IREF, which is the gate's level.
-xscp   cascode_gate  PD            IREF          VCC           sg13_lv_pmos  w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xscn   cascode_gate  PD            VEE           VEE           sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-
-* IREF keeps its path to VEE, so the bench source never opens
 xsbg   VBG           PD            VEE           VEE           sg13_lv_nmos  w=2u   l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 xsbn   VBN           PD            VEE           VEE           sg13_lv_nmos  w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xsbp   VBP           pd_bar        VCC           VCC           sg13_lv_pmos  w=2u   l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u

@@ -26,6 +26,12 @@ CURRENT_DRIFT = 0.005
 QUAD_TARGET_MA = 2.0
 QUAD_TOLERANCE = 0.05
 
+# Both TIA loops hold their common mode at VCM. A loop that settles on the
+# wrong level, railed or latched, is further off than the loops' own offsets
+# (46 mV at most, bench tia_loop).
+VCM_WINDOW = 0.06
+VCM_FOLLOWERS = ("if_cm", "x_cm")
+
 # (figure name, kind, positive column, negative column or None); a pair of
 # columns is read as its common mode
 SIGNALS = (
@@ -103,7 +109,8 @@ def analyse(data, start=RELEASE):
     """Settling time and final value of every signal, and the wake-up time.
 
     Raises MeasurementError on a missing column, an unsettled end, a signal
-    that never enters its band or a quad current off its target.
+    that never enters its band, a quad current off its target or a loop's
+    common mode off VCM.
     """
     if "time" not in data:
         raise spectrum.MeasurementError("no time column")
@@ -133,9 +140,30 @@ def analyse(data, start=RELEASE):
         raise spectrum.MeasurementError(
             f"quad current ends at {quad:.4g} mA, more than {100 * QUAD_TOLERANCE:g}% "
             f"from {QUAD_TARGET_MA:g} mA")
+    vcm_offsets(results)
 
     slowest = max(results, key=lambda name: results[name][0])
     return results, slowest
+
+
+def vcm_offsets(results):
+    """Final IF and XP/XN common modes less the final VCM, and the larger.
+
+    Returns ({name: offset in volts}, name of the larger magnitude). Raises
+    MeasurementError if either lies outside VCM_WINDOW.
+    """
+    for name in ("vcm",) + VCM_FOLLOWERS:
+        if name not in results:
+            raise spectrum.MeasurementError(f"no final value for {name}")
+    vcm = results["vcm"][1]
+    offsets = {name: results[name][1] - vcm for name in VCM_FOLLOWERS}
+    worst = max(offsets, key=lambda name: abs(offsets[name]))
+    for name, offset in offsets.items():
+        if not np.isfinite(offset) or abs(offset) > VCM_WINDOW:
+            raise spectrum.MeasurementError(
+                f"{name} ends {1e3 * offset:.3g} mV from VCM, outside "
+                f"+-{1e3 * VCM_WINDOW:g} mV")
+    return offsets, worst
 
 
 # ---------------------------------------------------------------------------
@@ -155,6 +183,10 @@ def main(argv):
     for name, (seconds, final) in results.items():
         print(f"settle_{name}_ns = {seconds * 1e9:.4g}")
         print(f"final_{name} = {final:.6g}")
+    offsets, worst = vcm_offsets(results)
+    for name, offset in offsets.items():
+        print(f"{name}_from_vcm_mv = {offset * 1e3:.4g}")
+    print(f"cm_from_vcm_mv = {offsets[worst] * 1e3:.4g}")
     print(f"slowest signal: {slowest}")
     print(f"time_ns = {results[slowest][0] * 1e9:.4g}")
     return 0

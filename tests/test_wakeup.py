@@ -22,13 +22,13 @@ def exponential(final, initial, tau, release=wakeup.RELEASE, ripple=0.0):
     return time, signal
 
 
-def bench_data(slow_tau=4e-9, fast_tau=1e-9, order=("vbg", "vbp")):
-    """Every column the bench writes, settled early but for vbg and vbp."""
+def bench_data(slow_tau=4e-9, fast_tau=1e-9, order=("vbg", "vbp"), if_cm=0.9, x_cm=0.92):
+    """Every column the bench writes, settled early but for vbg and vbp; VCM at 0.9 V."""
     time, _ = exponential(0.0, 0.0, 1e-9)
     data = {"time": time}
     levels = {"v(xdut.xcore.vbg)": 1.0, "v(xdut.vbp)": 0.4, "v(xdut.vbn)": 0.55,
-              "v(xdut.vcm)": 0.9, "v(xdut.vbq)": 0.85, "v(ifp)": 0.9, "v(ifn)": 0.9,
-              "v(xdut.xp)": 0.92, "v(xdut.xn)": 0.92, "quad_ma": 2.0}
+              "v(xdut.vcm)": 0.9, "v(xdut.vbq)": 0.85, "v(ifp)": if_cm, "v(ifn)": if_cm,
+              "v(xdut.xp)": x_cm, "v(xdut.xn)": x_cm, "quad_ma": 2.0}
     taus = {"v(xdut.xcore.vbg)": fast_tau, "v(xdut.vbp)": fast_tau}
     taus[{"vbg": "v(xdut.xcore.vbg)", "vbp": "v(xdut.vbp)"}[order[0]]] = slow_tau
     for name, level in levels.items():
@@ -72,6 +72,47 @@ def test_latest_signal_is_picked(order):
     assert slowest == order[0]
     assert results[slowest][0] == pytest.approx(4e-9 * math.log(level / 5e-3), rel=0.03)
     assert results[order[1]][0] < results[slowest][0] / 2
+
+
+# ---------------------------------------------------------------------------
+# Loop common modes against VCM
+# ---------------------------------------------------------------------------
+def test_common_mode_offsets_from_vcm():
+    # IF common mode 10 mV below VCM, XP/XN 35 mV above
+    results, _ = wakeup.analyse(bench_data(if_cm=0.89, x_cm=0.935))
+    offsets, worst = wakeup.vcm_offsets(results)
+    assert offsets["if_cm"] == pytest.approx(-0.010, abs=2e-4)
+    assert offsets["x_cm"] == pytest.approx(0.035, abs=2e-4)
+    assert worst == "x_cm"
+
+
+@pytest.mark.parametrize("if_cm, x_cm, worst", [(0.86, 0.91, "if_cm"), (0.91, 0.86, "x_cm")])
+def test_larger_offset_is_picked(if_cm, x_cm, worst):
+    results, _ = wakeup.analyse(bench_data(if_cm=if_cm, x_cm=x_cm))
+    offsets, picked = wakeup.vcm_offsets(results)
+    assert picked == worst
+    assert abs(offsets[picked]) == pytest.approx(0.04, abs=2e-4)
+
+
+@pytest.mark.parametrize("if_cm, x_cm", [(0.98, 0.92), (0.9, 0.82)])
+def test_common_mode_off_vcm_fails(if_cm, x_cm):
+    # settled and steady, but 80 mV from VCM
+    with pytest.raises(spectrum.MeasurementError, match="from VCM"):
+        wakeup.analyse(bench_data(if_cm=if_cm, x_cm=x_cm))
+
+
+def test_missing_vcm_fails():
+    data = bench_data()
+    del data["v(xdut.vcm)"]
+    with pytest.raises(spectrum.MeasurementError, match="vcm"):
+        wakeup.analyse(data)
+
+
+def test_vcm_offsets_need_every_final_value():
+    results, _ = wakeup.analyse(bench_data())
+    del results["x_cm"]
+    with pytest.raises(spectrum.MeasurementError, match="x_cm"):
+        wakeup.vcm_offsets(results)
 
 
 # ---------------------------------------------------------------------------
