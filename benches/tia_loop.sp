@@ -48,13 +48,13 @@ vdn    GATEN XN    dc 0 ac 0
 idp    0     GATEP dc 0 ac 0
 idn    0     GATEN dc 0 ac 0
 
-vcl    SINKG CMOUT dc 0 ac 0
-icl    0     SINKG dc 0 ac 0
+vcl    LOADG CMOUT dc 0 ac 0
+icl    0     LOADG dc 0 ac 0
 
 vcq    VBQ   VBQT  dc 0 ac 0
 icq    0     VBQ   dc 0 ac 0
 
-xdut   XP XN GATEP GATEN IFP IFN VBQT CMOUT SINKG VBP VBN VCM PD VCC 0 tia_core
+xdut   XP XN GATEP GATEN IFP IFN VBQT CMOUT LOADG VBP VBN VCM PD VCC 0 tia_core
 
 .control
 set noaskquit
@@ -67,6 +67,7 @@ let x_offset_mv = -1e3
 let vbq_v = -1
 let if_offset_mv = -1e3
 let quad_ma = -1
+let gain_worst = 1e6
 
 * ---------------------------------------------------------------------------
 * Loads and points
@@ -142,9 +143,25 @@ foreach load 1 2
       ac dec 20 10k 100g
       if $loop = 1
         let tv = -(v(xp) - v(xn)) / (v(gatep) - v(gaten))
+
+        * Open-loop gain at 100 MHz: the IF over the gate drive of this
+        * injection. The amplifier keeps its own load and the feedback
+        * network, and the break at the gates opens only the differential loop.
+        let gain = mag((v(ifp) - v(ifn)) / (v(gatep) - v(gaten)))
+        let fa = real(frequency)
+        let k = 1
+        while fa[k] < 100e6
+          let k = k + 1
+        end
+        let x = log(100e6 / fa[k-1]) / log(fa[k] / fa[k-1])
+        let gain100 = gain[k-1] + x * (gain[k] - gain[k-1])
+        echo open_loop_gain_{$lname}_{$pname} = $&gain100
+        if gain100 < gain_worst
+          let gain_worst = gain100
+        end
       end
       if $loop = 2
-        let tv = -v(cmout) / v(sinkg)
+        let tv = -v(cmout) / v(loadg)
       end
       if $loop = 3
         let tv = -v(vbqt) / v(vbq)
@@ -240,6 +257,12 @@ echo "x_offset_mv = $&x_offset_mv"
 echo "vbq_v = $&vbq_v"
 echo "if_offset_mv = $&if_offset_mv"
 echo "quad_ma = $&quad_ma"
+if gain_worst < 1e6
+  echo "open_loop_gain = $&gain_worst"
+else
+  echo error: tia_loop, the open-loop gain was not measured
+  let status = 0
+end
 
 if status = 1
   echo "phase_margin_deg = $&worst"
