@@ -41,7 +41,7 @@ cload    IFP    IFN    0.5p
 
 .save v(xdut.xp) v(xdut.xn) v(xdut.vbq) v(ifp) v(ifn)
 + i(l.xdut.xxfmr.l2a) i(l.xdut.xxfmr.l2b)
-+ @n.xdut.xtia.xcore.xmfp.nsg13_lv_pmos[ids] @n.xdut.xtia.xcore.xmfn.nsg13_lv_pmos[ids]
++ @n.xdut.xtia.xcore.xrfp.nr1[ibody] @n.xdut.xtia.xcore.xrfn.nr1[ibody]
 
 .control
 set wr_singlescale
@@ -52,7 +52,7 @@ option numdgt=12
 option klu
 tran 0.35p 28n 0 0.35p
 let quad_ma = 1e3*(i(l.xdut.xxfmr.l2a) - i(l.xdut.xxfmr.l2b))
-let feed_ma = 1e3*(@n.xdut.xtia.xcore.xmfp.nsg13_lv_pmos[ids] + @n.xdut.xtia.xcore.xmfn.nsg13_lv_pmos[ids])
+let feed_ma = -1e3*(@n.xdut.xtia.xcore.xrfp.nr1[ibody] + @n.xdut.xtia.xcore.xrfn.nr1[ibody])
 wrdata cmstep.txt v(xdut.xp) v(xdut.xn) v(xdut.vbq) v(ifp) v(ifn) quad_ma feed_ma
 .endc
 .end

@@ -38,7 +38,7 @@ cload    IFP    IFN    0.5p
 
 .save v(ifp) v(ifn) v(rfp) v(rfn) i(vcc) v(xdut.xp) v(xdut.xn) v(xdut.vbq) v(lop) v(lon)
 + i(l.xdut.xxfmr.l2a) i(l.xdut.xxfmr.l2b) i(l.xdut.xxfmr.l1a) i(l.xdut.xxfmr.l1b)
-+ @n.xdut.xtia.xcore.xmfp.nsg13_lv_pmos[ids] @n.xdut.xtia.xcore.xmfn.nsg13_lv_pmos[ids]
++ @n.xdut.xtia.xcore.xrfp.nr1[ibody] @n.xdut.xtia.xcore.xrfn.nr1[ibody]
 + i(v.xctl.viref)
 
 .control
@@ -52,7 +52,7 @@ option numdgt=12
 option klu
 tran 0.35p 35n 0 0.35p
 let quad_ma = 1e3*(i(l.xdut.xxfmr.l2a) - i(l.xdut.xxfmr.l2b))
-let feed_ma = 1e3*(@n.xdut.xtia.xcore.xmfp.nsg13_lv_pmos[ids] + @n.xdut.xtia.xcore.xmfn.nsg13_lv_pmos[ids])
+let feed_ma = -1e3*(@n.xdut.xtia.xcore.xrfp.nr1[ibody] + @n.xdut.xtia.xcore.xrfn.nr1[ibody])
 wrdata conversion.txt v(ifp) v(ifn) v(rfp) v(rfn) i(vcc) v(xdut.xp) v(xdut.xn) v(xdut.vbq) v(lop) v(lon) quad_ma feed_ma
 
 * ---------------------------------------------------------------------------

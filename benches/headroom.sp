@@ -40,16 +40,13 @@ option klu
 set altshow
 
 * Eight instants an eighth of an LO period (1.6255 ps) apart from 10 ns,
-* when the input common-mode loop has settled. Each stop lands exactly on
-* its instant, and show reports that time point.
-stop when time = 10n
-stop when time = 10.0016255n
-stop when time = 10.003251n
-stop when time = 10.0048765n
-stop when time = 10.006502n
-stop when time = 10.0081275n
-stop when time = 10.009753n
-stop when time = 10.0113785n
+* when the input common-mode loop has settled. Each stop comes at the first
+* time point past its instant, within the 1 ps step, and show reports that
+* time point; the stop is deleted before the next is set, since a stop on
+* 'time >' holds at every later point. Stops exactly on the instants
+* ('time =') made the resumed transient fail with a negative timestep at
+* slow_cold, and twice ngspice ended with a segmentation fault after them.
+stop when time > 10n
 tran 1p 10.012n 0 1p
 
 * One block an instant, written out, because a foreach loop around resume
@@ -57,41 +54,56 @@ tran 1p 10.012n 0 1p
 let instant_s = time[length(time) - 1]
 print instant_s > headroom0.txt
 show all : ids vds vdss vsat >> headroom0.txt
+delete all
+stop when time > 10.0016255n
 resume
 
 let instant_s = time[length(time) - 1]
 print instant_s > headroom1.txt
 show all : ids vds vdss vsat >> headroom1.txt
+delete all
+stop when time > 10.003251n
 resume
 
 let instant_s = time[length(time) - 1]
 print instant_s > headroom2.txt
 show all : ids vds vdss vsat >> headroom2.txt
+delete all
+stop when time > 10.0048765n
 resume
 
 let instant_s = time[length(time) - 1]
 print instant_s > headroom3.txt
 show all : ids vds vdss vsat >> headroom3.txt
+delete all
+stop when time > 10.006502n
 resume
 
 let instant_s = time[length(time) - 1]
 print instant_s > headroom4.txt
 show all : ids vds vdss vsat >> headroom4.txt
+delete all
+stop when time > 10.0081275n
 resume
 
 let instant_s = time[length(time) - 1]
 print instant_s > headroom5.txt
 show all : ids vds vdss vsat >> headroom5.txt
+delete all
+stop when time > 10.009753n
 resume
 
 let instant_s = time[length(time) - 1]
 print instant_s > headroom6.txt
 show all : ids vds vdss vsat >> headroom6.txt
+delete all
+stop when time > 10.0113785n
 resume
 
 let instant_s = time[length(time) - 1]
 print instant_s > headroom7.txt
 show all : ids vds vdss vsat >> headroom7.txt
+delete all
 resume
 rusage
 .endc

@@ -31,6 +31,10 @@ vrail    rail   0      {vdd}
 * 400u/4u keeps the output within 1% of 100 uA down to a VSD of 0.3 V and
 * within 3% at 0.2 V.
 iref     diode  0      100u
+* 10 Mohm across the diode gives the operating point a path while the
+* diode is still off; it takes 0.05 uA of the 100 uA. Without it the
+* operating point of cmstep and conversion failed with KLU at tt.
+rdshunt  diode  rail   10meg
 xmrd     diode  diode  rail   rail   sg13_lv_pmos  w=400u l=4u  ng=40 as=136p ad=136p ps=827.2u pd=827.2u
 ebuffer  buffer 0      diode  0      1
 rbuffer  buffer gate   100

@@ -94,8 +94,8 @@ foreach load 1 2
     op
 
     * feed currents against 1.0 mA each
-    let feed_p = abs(@n.xdut.xmfp.nsg13_lv_pmos[ids]) * 1e3
-    let feed_n = abs(@n.xdut.xmfn.nsg13_lv_pmos[ids]) * 1e3
+    let feed_p = -1e3 * @n.xdut.xrfp.nr1[ibody]
+    let feed_n = -1e3 * @n.xdut.xrfn.nr1[ibody]
     echo feed_p_{$lname}_{$pname}_ma = $&feed_p
     echo feed_n_{$lname}_{$pname}_ma = $&feed_n
     let feed_error = 100 * abs(feed_p - 1)

@@ -5,9 +5,8 @@
 .subckt bias IREF PD TRIM0 TRIM1 TRIM2 VBG VBP VBN VCM VCC VEE
 
 * Every mirror and cascode keeps VDS at least 50 mV above VDSAT at the
-* sign-off and crossed corners. Switches, inverters and the two kicks'
-* comparators (xkc, xk, xks and xmn7, xkvc, xkvi, xkvn, xkv) are not
-* current sources and are left out.
+* sign-off and crossed corners. Switches, inverters and the start-up
+* kick's comparator (xkc, xk, xks) are not current sources and are left out.
 
 * ---------------------------------------------------------------------------
 * Reference input
@@ -46,23 +45,22 @@ xscl   reference     pd_bar        master_drain  VEE           sg13_lv_nmos  w=3
 xmc0   master_drain  cascode_gate  sink0         VEE           sg13_lv_nmos  w=128u l=0.25u ng=32 as=43.52p ad=43.52p ps=277.8u pd=277.8u
 
 * One 4u/0.5u finger carries 12.5 uA: a tenth of the old gate area. The
-* short gate keeps VDSAT to 0.18 V at 125 C, which xmc1's sink needs, and
-* the cascodes hold the copies within 1.2% of the master.
+* short gate keeps VDSAT to 0.18 V at 125 C, and the cascodes hold the
+* copies within 1.2% of the master.
 xmn0   sink0         mirror_gate   mirror_source VEE           sg13_lv_nmos  w=32u  l=0.5u  ng=8  as=10.88p ad=10.88p ps=69.44u pd=69.44u
-xmn1   sink1         mirror_gate   mirror_source VEE           sg13_lv_nmos  w=32u  l=0.5u  ng=8  as=10.88p ad=10.88p ps=69.44u pd=69.44u
+xmn1   sink1         mirror_gate   mirror_source VEE           sg13_lv_nmos  w=16u  l=0.5u  ng=4  as=5.44p  ad=5.44p  ps=34.72u pd=34.72u
 xmn2   sink2         mirror_gate   mirror_source VEE           sg13_lv_nmos  w=40u  l=0.5u  ng=10 as=13.6p  ad=13.6p  ps=86.8u  pd=86.8u
 xmn3   sink3         mirror_gate   mirror_source VEE           sg13_lv_nmos  w=16u  l=0.5u  ng=4  as=5.44p  ad=5.44p  ps=34.72u pd=34.72u
-* xmn4 only sets the VBP cascode's gate level, so it drains into that
-* diode directly: a cascode there had no headroom at the slow corners.
-xmn4   vbp_cascode   mirror_gate   mirror_source VEE           sg13_lv_nmos  w=16u  l=0.5u  ng=4  as=5.44p  ad=5.44p  ps=34.72u pd=34.72u
+xmn4   sink4         mirror_gate   mirror_source VEE           sg13_lv_nmos  w=16u  l=0.5u  ng=4  as=5.44p  ad=5.44p  ps=34.72u pd=34.72u
 xmn5   sink5         mirror_gate   mirror_source VEE           sg13_lv_nmos  w=4u   l=0.5u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 
-* Cascodes at 128u/0.25u per 100 uA. xmc1 drains into vbp_sink, 0.47 V
-* above VEE at slow MOS and 125 C: its VDSAT of 0.15 V and the sink's
-* 0.18 V both fit there with 70 mV each.
-xmc1   vbp_sink      cascode_gate  sink1         VEE           sg13_lv_nmos  w=128u l=0.25u ng=32 as=43.52p ad=43.52p ps=277.8u pd=277.8u
+* Cascodes at 128u/0.25u per 100 uA. xmc4 holds the VCM current to the
+* mirror's accuracy, because the TIA's feeds are ratioed to it: without a
+* cascode xmn4 sat at twice the master's VDS and passed 13% more.
+xmc1   VBP           cascode_gate  sink1         VEE           sg13_lv_nmos  w=64u  l=0.25u ng=16 as=21.76p ad=21.76p ps=138.9u pd=138.9u
 xmc2   replica_gate  cascode_gate  sink2         VEE           sg13_lv_nmos  w=160u l=0.25u ng=40 as=54.4p  ad=54.4p  ps=347.2u pd=347.2u
 xmc3   vbn_gate      cascode_gate  sink3         VEE           sg13_lv_nmos  w=64u  l=0.25u ng=16 as=21.76p ad=21.76p ps=138.9u pd=138.9u
+xmc4   VCM           cascode_gate  sink4         VEE           sg13_lv_nmos  w=64u  l=0.25u ng=16 as=21.76p ad=21.76p ps=138.9u pd=138.9u
 xmc5   kick_sense    cascode_gate  sink5         VEE           sg13_lv_nmos  w=16u  l=0.25u ng=4  as=5.44p  ad=5.44p  ps=34.72u pd=34.72u
 
 * ---------------------------------------------------------------------------
@@ -111,24 +109,18 @@ xmp1   VBN           vbn_gate      VCC           VCC           sg13_lv_pmos  w=3
 * The TIA mirrors these two with the same l.
 xmnd   VBN           VBN           VEE           VEE           sg13_lv_nmos  w=4u   l=0.5u  ng=2  as=1.36p  ad=1.36p  ps=9.36u  pd=9.36u
 
-* The VBP reference copies the feeds at their own density and VSD. Its
-* cascode gate sits one VSG below VCM, from a half-current diode that
-* carries the VCM current, so vbp_drain follows VCM. The feeds' VSG is
-* only 0.32 V at fast_hot_low, too little for a cascode that drains into
-* VBP, so xmpc drains into the sink node vbp_sink instead. xmpu and xrls
-* hold vbp_sink 0.2 to 0.3 V below VBP with a twelfth of the current, and
-* xmpd carries the other 92 uA.
-xmpd   vbp_drain     VBP           VCC           VCC           sg13_lv_pmos  w=96u  l=0.25u ng=12 as=19.04p ad=16.32p ps=116.8u pd=100.1u
-xmpu   VBP           VBP           VCC           VCC           sg13_lv_pmos  w=8u   l=0.25u ng=1  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
-xrls   VBP           vbp_sink      VEE                         rppd          w=0.5u l=56u
-xmpc   vbp_sink      vbp_cascode   vbp_drain     VCC           sg13_lv_pmos  w=128u l=0.25u ng=32 as=23.12p ad=21.76p ps=147.6u pd=138.9u
-xmpe   vbp_cascode   vbp_cascode   VCM           VCC           sg13_lv_pmos  w=64u  l=0.25u ng=16 as=12.24p ad=10.88p ps=78.12u pd=69.44u
+* VBP biases only the TIA's tail reference, which copies this diode 1:1 at
+* 50 uA. The TIA's feeds are resistors, so VBP needs no copy at their VSD,
+* and the small gate lets VBP fall from VCC within a few ns at release.
+xmpd   VBP           VBP           VCC           VCC           sg13_lv_pmos  w=48u  l=0.25u ng=6  as=10.88p ad=8.16p  ps=66.72u pd=50.04u
 
 * ---------------------------------------------------------------------------
 * VCM drop
 * ---------------------------------------------------------------------------
 * 50 uA in about 6 kohm of rppd gives 0.30 V and follows the resistor corner.
-* The filter capacitor is small, so VCM settles in about 10 ns after PD.
+* The TIA's feeds are twenty of this resistor, so their current is twenty
+* times this one's. The filter capacitor is small, so VCM settles in about
+* 10 ns after PD.
 xrcm   VCC           VCM           VEE                         rppd          w=1u   l=21.8u
 xccm   VCM           VCC                                       cap_cmim      w=12u  l=12u
 
@@ -167,19 +159,6 @@ xkc    kick_sense    replica_gate  VCC           VCC           sg13_lv_pmos  w=2
 xk     kick_drain    kick_sense    replica_gate  VCC           sg13_lv_pmos  w=40u  l=0.13u ng=4  as=10.9p  ad=10.9p  ps=86.7u  pd=86.7u
 xks    kick_drain    pd_bar        VEE           VEE           sg13_lv_nmos  w=20u  l=0.13u ng=4  as=5.44p  ad=5.44p  ps=43.4u  pd=43.4u
 xkh    kick_sense    PD            VEE           VEE           sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-
-* VBP kick. VBP sits at VCC in power-down, and at release xmc1's 100 uA
-* reaches the 5 pF of TIA feed gates only through the VBP reference's drop
-* resistor, which took 80 ns. xkvc, a quarter of xmpd, outruns the
-* 12.5 uA of xmn7 once VBP is down to about half of its final current,
-* and until then xkv pulls VBP down. xkvh holds the comparator low through
-* power-down, so the kick starts armed.
-xmn7   vbp_kick      mirror_gate   mirror_source VEE           sg13_lv_nmos  w=4u   l=0.5u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-xkvc   vbp_kick      VBP           VCC           VCC           sg13_lv_pmos  w=24u  l=0.25u ng=3  as=5.44p  ad=5.44p  ps=33.4u  pd=33.4u
-xkvi   vbp_kick_bar  vbp_kick      VCC           VCC           sg13_lv_pmos  w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xkvn   vbp_kick_bar  vbp_kick      VEE           VEE           sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xkv    VBP           vbp_kick_bar  kick_drain    VEE           sg13_lv_nmos  w=2u   l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xkvh   vbp_kick      PD            VEE           VEE           sg13_lv_nmos  w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 
 * trim bit inverters
 xip0   trim0_bar     TRIM0         VCC           VCC           sg13_lv_pmos  w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u

@@ -13,10 +13,13 @@ the reference current. The cascode gate is held at VCC through power-down
 and falls onto its replica level, so the mirror needs no charge from the
 100 uA. The trim mirror gate (replica_gate, about 1800 um2 of PMOS gate) is
 held at VCC in power-down, and a start-up pull-down drives it until the
-replica master reaches 80% of its 125 uA. A second pull-down drives VBP
-from VCC until a copy of the VBP reference carries about half of its
-current. The VBN and VCM lines follow the mirror, and the TIA's loops
-follow the bias lines. The cell's power-down states and its power-down
+replica master reaches 80% of its 125 uA. VBP is a PMOS diode on a mirror
+copy and falls from VCC by itself within a few ns. The VBN and VCM lines
+follow the mirror. In the TIA the tail reference (200 uA) brings the tails
+up a few ns after VBP, the output common-mode amplifier (200 uA) slews the
+load gates down from VCC, and the pdb inverter lifts VBQ from VEE to about
+0.45 V through 1.4 pF of VBQ's capacitance, so the input common-mode loop
+only has the last 0.3 to 0.5 V to slew before the quad turns on. The cell's power-down states and its power-down
 current are described in doc/notes/bias-powerdown-reference.rst.
 
 2. Bench
@@ -59,40 +62,26 @@ It prints the final offset of both common modes from VCM.
 3. Results
 ----------
 
-The VBP reference of this tree is sized for a TIA with 1040u feeds. With
-the 80u feeds of this tree's TIA, VBP leaves the feeds a fourteenth of
-their current (0.14 mA in bench ``conversion`` at fast_hbt_slow_mos) and
-the mixer does not convert, so a wake-up time means nothing there. The
-bench was therefore run on a copy of this tree whose cells/tia.spice is the
-TIA with 1040u feeds, by the commands of ``make wakeup`` (``signoff sim
-signoff/reimix.toml wakeup --corner CORNER --out
-build/signoff/wakeup_CORNER``), two at a time, with the extracted core of
-this tree. The CPU time of each run is the user and system time of its
-command; other simulations shared the 8-core machine. The outcomes are
-listed in the following table, with the time after the release at which
-each line last enters its band, from the bench's waveforms.
+The bench was run at the four sign-off corners by the commands of ``make
+wakeup`` (``signoff sim signoff/reimix.toml wakeup --corner CORNER --out
+build/signoff/wakeup_CORNER``), four at a time beside other simulations on
+the 8-core machine, with the extracted core. The outcomes are listed in the
+following table: the time after the release at which each line last enters
+its band, the quad current at the end of the run, the common mode further
+from VCM at the end (IF or XP/XN), and the wake-up time.
 
-=========== ====== ====== ====== ====== ====== ================= ==========
-Corner      VBG    VBN    VBP    VCM    VBQ    Quad at 60 ns     CPU (min)
-            (ns)   (ns)   (ns)   (ns)   (ns)   (mA)
-=========== ====== ====== ====== ====== ====== ================= ==========
-tt          24.5   7.0    45.3   43.6   52.7   1.891             14.0
-slow_hot    21.8   8.6    50.0   50.9   57.6   1.514             14.8
-slow_cold   14.1   8.5    51.9   51.1   57.9   0.791             14.9
-fast_cold   22.9   7.0    39.8   54.0   48.0   1.879             14.4
-=========== ====== ====== ====== ====== ====== ================= ==========
+=========== ====== ====== ====== ====== ====== ====== ======= ======== =======
+Corner      VBG    VBN    VBP    VCM    VBQ    Quad   Quad    CM from  Wake-up
+            (ns)   (ns)   (ns)   (ns)   (ns)   (ns)   (mA)    VCM (mV) (ns)
+=========== ====== ====== ====== ====== ====== ====== ======= ======== =======
+tt          22.7   7.5    10.6   13.8   19.9   21.9   2.027   -1.4     22.7
+slow_hot    16.9   8.8    10.7   14.3   18.6   19.9   1.968   3.9      19.9
+slow_cold   11.9   8.7    15.3   19.2   30.2   32.3   1.931   2.2      32.3
+fast_cold   22.2   7.0    9.8    15.1   19.7   22.0   2.062   -2.6     22.2
+=========== ====== ====== ====== ====== ====== ====== ======= ======== =======
 
-No run gives a wake-up time. The post script stops at every corner because
-a signal still drifts over the last 1 ns: VBQ by 5.9 mV at slow_hot and
-9.6 mV at slow_cold, the XP and XN common mode by 1.5 mV at tt and 2.2 mV
-at fast_cold. VBQ starts from VEE, the TIA's input loop lifts it from
-about 20 ns after the release, and at the slow corners it is still rising
-at 60 ns; the quad current follows it. VBP reaches its level about 5 ns
-after the release, undershoots by up to 0.14 V, and recovers through the
-VBP reference's 30 kohm drop resistor, while the TIA's start-up moves it
-again (doc/notes/bias-vbp-release.rst). The row wakeup_time runs at
-slow_cold, where the quad current is furthest from its 2.0 mA at 60 ns.
-
-An earlier sizing of this bias cell, with 4u/1u mirror fingers, no VBP
-kick and the TIA of this tree, woke in 29.6, 34.8, 36.3 and 26.4 ns at tt,
-slow_hot, slow_cold and fast_cold (the same bench, outside the project).
+Every corner wakes within 50 ns. slow_cold wakes slowest, because VBQ has
+the furthest to go there (0.78 V with the LO running) and the input loop
+slews it last, so the row wakeup_time runs at slow_cold in CI. The release
+sequence and the changes that brought the quad on about 20 ns earlier are
+described in doc/notes/tia-wakeup-kick.rst.

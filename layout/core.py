@@ -217,22 +217,19 @@ BIAS_ROWS = [
         ("xsml", "nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}, 87, {"d": "master_drain", "g": "PD", "s": "VEE"}),
     ]),
     ("copies", "ptap", [
-        ("xmn1", "nmos", {"w": "32u", "l": "0.5u", "ng": "8"}, 1, {"d": "sink1", "g": "mirror_gate", "s": "mirror_source"}),
-        ("xmc1", "nmos", {"w": "128u", "l": "0.25u", "ng": "32"}, 11, {"d": "vbp_sink", "g": "cascode_gate", "s": "sink1"}),
+        ("xmn1", "nmos", {"w": "16u", "l": "0.5u", "ng": "4"}, 1, {"d": "sink1", "g": "mirror_gate", "s": "mirror_source"}),
+        ("xmc1", "nmos", {"w": "64u", "l": "0.25u", "ng": "16"}, 11, {"d": "VBP", "g": "cascode_gate", "s": "sink1"}),
         ("xmn3", "nmos", {"w": "16u", "l": "0.5u", "ng": "4"}, 34.1, {"d": "sink3", "g": "mirror_gate", "s": "mirror_source"}),
         ("xmc3", "nmos", {"w": "64u", "l": "0.25u", "ng": "16"}, 40.5, {"d": "vbn_gate", "g": "cascode_gate", "s": "sink3"}),
-        ("xmn4", "nmos", {"w": "16u", "l": "0.5u", "ng": "4"}, 53.5, {"d": "vbp_cascode", "g": "mirror_gate", "s": "mirror_source"}),
+        ("xmn4", "nmos", {"w": "16u", "l": "0.5u", "ng": "4"}, 53.5, {"d": "sink4", "g": "mirror_gate", "s": "mirror_source"}),
         ("xmn5", "nmos", {"w": "4u", "l": "0.5u", "ng": "1"}, 60, {"d": "sink5", "g": "mirror_gate", "s": "mirror_source"}),
         ("xmc5", "nmos", {"w": "16u", "l": "0.25u", "ng": "4"}, 63.8, {"d": "kick_sense", "g": "cascode_gate", "s": "sink5"}),
         ("xkh", "nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}, 69.5, {"d": "kick_sense", "g": "PD", "s": "VEE"}),
-        ("xmn7", "nmos", {"w": "4u", "l": "0.5u", "ng": "1"}, 73, {"d": "vbp_kick", "g": "mirror_gate", "s": "mirror_source"}),
-        ("xkvh", "nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}, 77, {"d": "vbp_kick", "g": "PD", "s": "VEE"}),
+        ("xmc4", "nmos", {"w": "64u", "l": "0.25u", "ng": "16"}, 73, {"d": "VCM", "g": "cascode_gate", "s": "sink4"}),
     ]),
     ("replica_sinks", "ptap", [
         ("xmn2", "nmos", {"w": "40u", "l": "0.5u", "ng": "10"}, 1, {"d": "sink2", "g": "mirror_gate", "s": "mirror_source"}),
         ("xmc2", "nmos", {"w": "160u", "l": "0.25u", "ng": "40"}, 12.7, {"d": "replica_gate", "g": "cascode_gate", "s": "sink2"}),
-        ("xkv", "nmos", {"w": "2u", "l": "0.13u", "ng": "1"}, 42, {"d": "VBP", "g": "vbp_kick_bar", "s": "kick_drain"}),
-        ("xkvn", "nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}, 46, {"d": "vbp_kick_bar", "g": "vbp_kick", "s": "VEE"}),
         ("xks", "nmos", {"w": "20u", "l": "0.13u", "ng": "4"}, 71, {"d": "kick_drain", "g": "pd_bar", "s": "VEE"}),
     ]),
     ("mirror_source", "ptap", [
@@ -260,7 +257,6 @@ BIAS_ROWS = [
     ]),
     ("load", "ptap", [
         ("xrcm", "rppd", {"w": "1u", "l": "21.8u"}, 1, {"a": "VCC", "b": "VCM"}),
-        ("xrls", "rppd", {"w": "0.5u", "l": "56u"}, 27, {"a": "VBP", "b": "vbp_sink"}),
     ]),
     ("master", "ntap", [
         ("xmpr", "pmos", {"w": "160u", "l": "1.5u", "ng": "16"}, 1, {"d": "replica_gate", "g": "replica_gate", "s": "source_master"}),
@@ -303,21 +299,16 @@ BIAS_ROWS = [
         ("xsbh", "pmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}, 49, {"d": "replica_bias", "g": "pd_bar", "s": "VCC"}),
     ]),
     ("vbp_reference", "ntap", [
-        ("xmpd", "pmos", {"w": "96u", "l": "0.25u", "ng": "12"}, 1, {"d": "vbp_drain", "g": "VBP", "s": "VCC"}),
-        ("xmpu", "pmos", {"w": "8u", "l": "0.25u", "ng": "1"}, 12.1, {"d": "VBP", "g": "VBP", "s": "VCC"}),
-        ("xmpc", "pmos", {"w": "128u", "l": "0.25u", "ng": "32"}, 16.3, {"d": "vbp_sink", "g": "vbp_cascode", "s": "vbp_drain"}),
-        ("xmpe", "pmos", {"w": "64u", "l": "0.25u", "ng": "16"}, 40, {"d": "vbp_cascode", "g": "vbp_cascode", "s": "VCM"}),
-        ("xkvc", "pmos", {"w": "24u", "l": "0.25u", "ng": "3"}, 54, {"d": "vbp_kick", "g": "VBP", "s": "VCC"}),
-        ("xkvi", "pmos", {"w": "1u", "l": "0.13u", "ng": "1"}, 60, {"d": "vbp_kick_bar", "g": "vbp_kick", "s": "VCC"}),
+        ("xmpd", "pmos", {"w": "48u", "l": "0.25u", "ng": "6"}, 1, {"d": "VBP", "g": "VBP", "s": "VCC"}),
     ]),
 ]
 
 # Nets that leave the rows: a Metal4 trunk each, left to right from TRUNK_X
 TRUNKS = ["VCC", "VEE", "VBG", "IREF", "PD", "TRIM0", "TRIM1", "TRIM2", "VBP", "VBN", "VCM", "VBQ",
           "replica_gate", "vbn_gate", "pd_bar", "trim0_bar", "trim1_bar", "trim2_bar",
-          "source_master", "source_base", "source0", "source1", "source2", "base", "vbp_cascode",
+          "source_master", "source_base", "source0", "source1", "source2", "base",
           "kick_sense", "kick_drain", "mirror_gate", "cascode_gate", "reference",
-          "mirror_source", "replica_bias", "vbp_sink", "vbp_kick", "vbp_kick_bar"]
+          "mirror_source", "replica_bias"]
 BOTTOM_PORTS = ["IREF", "PD", "TRIM0", "TRIM1", "TRIM2", "VCC", "VEE"]
 RIGHT_PORTS = ["VBP", "VBN", "VCM", "VBQ"]
 WIDE = {"VCC": 0.8, "VEE": 0.8, "VBG": 0.6}

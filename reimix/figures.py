@@ -29,8 +29,8 @@ SHIFT = 2e-9
 CM_TOLERANCE = 5e-3
 ENVELOPE_TOLERANCE_DB = 0.2
 
-# The feeds' current moves about 1.5% for each 10 mV of XP/XN common mode, so
-# 2 mV of drift is 0.3% of the feed current. 0.02 mA is 1% of the quad current,
+# The resistor feeds' current moves about 3.5% for each 10 mV of XP/XN common
+# mode (280 ohm across 0.28 V), so 2 mV of drift is 0.7% of the feed current. 0.02 mA is 1% of the quad current,
 # a fifth of the 5% that the feeds are held to.
 X_CM_TOLERANCE = 2e-3
 QUAD_TOLERANCE_MA = 0.02
@@ -420,7 +420,7 @@ def noise():
     # IF buffer at 100 MHz
     _, if_devices = device_noise(folder / "noise_if.txt")
     buffer_density = share(if_devices, buffer)
-    feeds = share(if_devices, [".xtia.xcore.xmfp.", ".xtia.xcore.xmfn."])
+    feeds = share(if_devices, [".xtia.xcore.xrfp.", ".xtia.xcore.xrfn."])
     feedback = share(if_devices, [".xtia.xcore.xrf1.", ".xtia.xcore.xrf2."])
 
     # referred through the conversion gain from the source's EMF, in the

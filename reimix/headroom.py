@@ -17,6 +17,9 @@ from reimix import spectrum
 INSTANTS    = 8
 F_LO        = 76.9e9
 MIN_CURRENT = 1e-6
+# The deck's largest time step: each stop lands at the first time point past
+# its instant, so within this of it.
+MAX_STEP    = 1e-12
 PARAMETERS  = ("ids", "vds", "vdss", "vsat")
 
 MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
@@ -37,17 +40,27 @@ EXEMPT = (
      "trim switches in the legs' sources, in triode when on"),
     ("bias", ("xip0", "xin0", "xip1", "xin1", "xip2", "xin2"),
      "trim bit inverters"),
-    ("bias", ("xpip", "xpin", "xscp", "xscn"),
-     "power-down inverters"),
+    ("bias", ("xpip", "xpin"),
+     "power-down inverter"),
+    ("bias", ("xsrp", "xsrn", "xscl", "xsm"),
+     "switches in the reference and mirror paths, in triode when on"),
+    ("bias", ("xscp", "xsrl", "xsml", "xsbh", "xsrs", "xkh"),
+     "power-down switches and holders, off while running"),
     ("bias", ("xsbg", "xsbn", "xsbp", "xsgt", "xsfd"),
      "power-down switches, off while running"),
     ("bias", ("xk", "xkc", "xks"),
      "start-up kick, idle once the master runs"),
     ("tia", ("xmpi", "xmni"),
      "power-down inverter"),
-    ("tia", ("xmoq", "xmoc", "xmom", "xmod", "xmof1", "xmof2"),
+    ("tia", ("xmoq", "xmoc", "xmom", "xmon", "xmoe", "xmod", "xmot", "xmsz"),
      "power-down switches, off while running"),
 )
+
+# Bench subcircuits whose MOS stand for circuits of the chip around the
+# mixer, not for the mixer itself, and are left out by name.
+BENCH_SUBCIRCUITS = {
+    "controls": "the bench's reference mirror, which stands for the chip's",
+}
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
          "meg": 1e6, "": 1.0}
@@ -302,6 +315,7 @@ class Namer:
         self.taken = {}
 
     def name(self, simulated):
+        """(block, device) of a mixer MOS, or None for a bench device."""
         parts = simulated.split(".")
         if len(parts) < 3 or parts[0] != "n" or parts[-1][1:] not in MOS_MODELS:
             raise HeadroomError(f"{simulated}: not a MOS of the kit")
@@ -315,6 +329,8 @@ class Namer:
                                     f"{parent.name if parent else 'the deck'}")
             if depth == len(path) - 1:
                 break
+            if depth == 0 and instance.model in BENCH_SUBCIRCUITS:
+                return None
             parent = self.subcircuits.get(instance.model)
             if parent is None:
                 raise HeadroomError(f"{simulated}: no subcircuit {instance.model}")
@@ -367,9 +383,9 @@ def margins(instants, namer):
     if len(set(times)) != len(times):
         raise HeadroomError("two print-outs share an instant")
     period = 1 / F_LO
-    if max(times) - min(times) < (len(times) - 1) / len(times) * period * 0.99:
+    if max(times) - min(times) < (len(times) - 1) / len(times) * period - MAX_STEP:
         raise HeadroomError(f"the instants span {max(times) - min(times):.3g} s, "
-                            f"less than one LO period less one step")
+                            f"less than one LO period less one sample and one time step")
     names = set(instants[0][1])
     for time, devices in instants[1:]:
         if set(devices) != names:
@@ -380,7 +396,10 @@ def margins(instants, namer):
     reasons = exemptions()
     counted = []
     for simulated in sorted(names):
-        block, name = namer.name(simulated)
+        named = namer.name(simulated)
+        if named is None:
+            continue
+        block, name = named
         current = max(abs(devices[simulated]["ids"]) for _, devices in instants)
         if (block, name) in reasons or current <= MIN_CURRENT:
             continue

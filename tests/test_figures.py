@@ -98,12 +98,12 @@ def noise_folder(folder, x_drift=0.0, quad_drift=0.0, if_drift=0.0, stop=22e-9):
     quad_drift (mA) every 2 ns.
     """
     rf_devices = {"q.xdut.xcore.xgm.xq1.qnpn13g2": 1e-10,
-                  "n.xdut.xtia.xcore.xmfp.nsg13_lv_pmos": 3e-10}
+                  "n.xdut.xtia.xcore.xrfp.nr1": 3e-10}
     rf = noise_summary(rf_devices)
     rf["inoise_spectrum"] = rf["onoise_spectrum"] / 0.05
     write_printout(folder / "noise_rf.txt", rf)
 
-    if_devices = {"n.xdut.xtia.xcore.xmfp.nsg13_lv_pmos": 2e-9,
+    if_devices = {"n.xdut.xtia.xcore.xrfp.nr1": 2e-9,
                   "n.xdut.xtia.xcore.xrf1.nr1": 1e-9,
                   "n.xdut.xtia.xcore.xm1.nsg13_lv_nmos": 1e-9,
                   "q.xdut.xcore.xquad.xq3.qnpn13g2": 5e-9}

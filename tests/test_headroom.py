@@ -203,6 +203,32 @@ def test_device_of_an_unknown_block_fails(tmp_path):
         names.name("n.xdut.xtia.xmfp.nsg13_lv_pmos")
 
 
+CONTROLS = """\
+.subckt controls IREF
+xmro IREF gate rail rail sg13_lv_pmos w=400u l=4u ng=40
+.ends controls
+.subckt source IREF
+xmro IREF gate rail rail sg13_lv_pmos w=400u l=4u ng=40
+.ends source
+"""
+
+
+def test_bench_reference_mirror_is_left_out(tmp_path):
+    deck = DECK.replace("xdut in out", "xctl in controls\nxdut in out")
+    names = namer(tmp_path, EXTRACTED + CONTROLS, deck)
+
+    assert names.name("n.xctl.xmro.nsg13_lv_pmos") is None
+    assert names.name("n.xdut.xcore.x7.nsg13_lv_nmos") == ("bias", "xmn0")
+
+
+def test_mos_of_another_bench_subcircuit_fails(tmp_path):
+    deck = DECK.replace("xdut in out", "xsrc in source\nxdut in out")
+    names = namer(tmp_path, EXTRACTED + CONTROLS, deck)
+
+    with pytest.raises(HeadroomError, match="no block for subcircuit source"):
+        names.name("n.xsrc.xmro.nsg13_lv_pmos")
+
+
 # ---------------------------------------------------------------------------
 # Margins
 # ---------------------------------------------------------------------------
@@ -240,6 +266,18 @@ def test_identical_instants_fail(tmp_path):
 
     with pytest.raises(HeadroomError, match="same values"):
         headroom.margins(repeated, namer(tmp_path))
+
+
+@pytest.mark.parametrize("late_first, passes", [(0.9e-12, True), (2.5e-12, False)])
+def test_instants_may_land_one_step_past_their_times(tmp_path, late_first, passes):
+    """Each stop lands within the deck's 1 ps step past its instant."""
+    timed = instants([{"bias.xmn1": 80.0 + index} for index in range(8)])
+    timed[0] = (timed[0][0] + late_first, timed[0][1])
+    if passes:
+        assert headroom.margins(timed, namer(tmp_path))
+    else:
+        with pytest.raises(HeadroomError, match="less than one LO period"):
+            headroom.margins(timed, namer(tmp_path))
 
 
 def test_too_few_instants_fail(tmp_path):

@@ -17,3 +17,5 @@ about 5 ns after the release. The comparator's delay lets it undershoot by
 up to 0.14 V, and the drop resistor limits the recovery, so in bench
 ``wakeup`` VBP settles 40 to 52 ns after the release (extracted core, TIA
 of 1040u feeds, doc/wakeup.rst).
+
+Later the VBP reference became a 48u/0.25u diode that carries only the TIA's tail reference gate, so VBP has no 5 pF to discharge and the kick is gone (note tia-resistor-feeds).

@@ -26,3 +26,5 @@ Every mirror and cascode of the cell now keeps 69 mV or more above VDSAT
 at the sign-off and crossed corners, except the trim legs at slow_cold
 (53 mV, note "Operating point fails with KLU"). The copies stay within
 1.2% of the master.
+
+Later vbp_sink and xmpc were removed with the resistor feeds (note tia-resistor-feeds), and xmc1 drains into VBP's diode.

@@ -145,3 +145,5 @@ slowly from that start and from power-down, as notes
 tia-input-loop-output-stage and tia-vbp-reference-cascode describe. Bench
 ``cmstep`` at tt and bench ``wakeup`` at tt refuse to measure, and bench
 ``conversion`` takes its 5 to 15 ns window while the loops still move.
+
+Later the feeds became rppd resistors and the VBP reference a plain diode (note tia-resistor-feeds), and the input loop a current-output amplifier (note tia-input-loop-current-output); the PMOS feeds, the level-shifted reference and the two-stage loop described here are gone.

@@ -41,3 +41,5 @@ the IF amplitude. This is not mended. A current-output stage settles as the
 single-stage loop did, so the current-mirror amplifier with its offset
 trimmed is the next candidate, once the VBP reference recovers faster from
 the LO start.
+
+Later the loop became a current-mirror amplifier with its offset held by a cascode and PMOS current sources rather than trimmed (note tia-input-loop-current-output).

@@ -21,3 +21,5 @@ differential loop's margin above 61 degrees. Bench ``tia_loop`` now reads
 The cross-coupled pair's gm grows at -40 C, where the DC open-loop gain
 reaches about 85 (slow_cold). That is still short of full cancellation, so
 the amplifier cannot latch.
+
+With the resistor feeds of note tia-resistor-feeds the feedback network loads the output harder, and the cross-coupled pair became 32u/0.25u on a 0.48 mA tail.

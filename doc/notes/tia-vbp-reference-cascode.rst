@@ -32,3 +32,5 @@ against about 0.765 V settled. The same path limits VBP's recovery from the
 bench's LO start (note tia-input-loop-output-stage). This is not mended. A
 lower xrls with a larger xmpu, or a path that opens only while VBP sits more
 than a threshold above vbp_sink, would give VBP the sink's whole current.
+
+Later the feeds became resistors, so VBP needs no copy at their VSD and the reference is a plain diode on xmc1 (note tia-resistor-feeds); vbp_sink, xrls, xmpu, xmpc and xmpe are gone.

@@ -26,8 +26,8 @@ The cells are listed in the following table.
 | gm_stage | four npn13G2 (Nx = 1) in parallel a side at 2.5 mA, 5 ohm emitter resistors, 2 kohm base resistors from VBG, 7 fF cross-coupled neutralization, four dummies |
 | xfmr     | 216 pH primary and 132 pH secondary (differential), k = 0.7 half to half, 15 pH and 1.4 fF leads to the core's ports |
 | quad     | four npn13G2 (Nx = 1), 1.3 kohm LO base resistors from VBQ, four dummies |
-| tia      | PMOS feeds (1 mA each), NMOS pair with rsil feedback resistors, output and input common-mode loops |
-| bias     | npn replica for VBG, trim legs, VBP reference at the feeds' own VSD, VBN and VCM, start-up pull-down, power-down switches |
+| tia      | rppd feeds ratioed to the VCM resistor (1 mA each), NMOS pair with rsil feedback resistors and a cross-coupled gain boost, output common-mode loop on the PMOS loads, current-output input common-mode loop driving VBQ |
+| bias     | npn replica for VBG, trim legs, VBP, VBN and VCM (cascoded mirror copies), start-up pull-down, power-down switches that also open the IREF path |
 | core     | gm_stage, quad, bias and REQ (10 ohm from CT2 to VEE), drawn |
 | reimix   | core, xfmr and tia |
 
