@@ -27,7 +27,7 @@ xrfn   VCC   XN    VEE        rppd         w=20u  l=21.55u
 * it, comes up within a few ns of VBP at release; at 50 uA the TIA woke
 * 5 ns later.
 xmpt   vbt   VBP   VCC   VCC  sg13_lv_pmos w=192u   l=0.25u ng=24  as=35.36p    ad=32.64p    ps=216.8u    pd=200.2u
-xmnt   vbt   vbt   VEE   VEE  sg13_lv_nmos w=32u    l=0.5u  ng=8   as=6.8p      ad=5.44p     ps=43.4u     pd=34.72u
+xmnt   vbt   vbt   ts    VEE  sg13_lv_nmos w=32u    l=0.5u  ng=8   as=6.8p      ad=5.44p     ps=43.4u     pd=34.72u
 
 * ---------------------------------------------------------------------------
 * Differential amplifier
@@ -35,7 +35,7 @@ xmnt   vbt   vbt   VEE   VEE  sg13_lv_nmos w=32u    l=0.5u  ng=8   as=6.8p      
 * input pair and tail, 3 mA
 xm1    IFP   GATEP tail  VEE  sg13_lv_nmos w=480u   l=0.25u ng=96  as=83.3p     ad=81.6p     ps=523.3u    pd=512.6u
 xm2    IFN   GATEN tail  VEE  sg13_lv_nmos w=480u   l=0.25u ng=96  as=83.3p     ad=81.6p     ps=523.3u    pd=512.6u
-xmt    tail  vbt   VEE   VEE  sg13_lv_nmos w=448u   l=0.5u  ng=112 as=77.52p    ad=76.16p    ps=494.8u    pd=486.1u
+xmt    tail  vbt   ts    VEE  sg13_lv_nmos w=448u   l=0.5u  ng=112 as=77.52p    ad=76.16p    ps=494.8u    pd=486.1u
 
 * The output common-mode loop drives the load gates, so the loads carry the
 * pair's current exactly and no sink is needed.
@@ -49,7 +49,7 @@ xml2   IFN   LOADG VCC   VCC  sg13_lv_pmos w=1152u  l=0.25u ng=144 as=198.6p    
 * short of latching.
 xmx1   IFP   IFN   xtail VEE  sg13_lv_nmos w=32u    l=0.25u ng=8   as=6.8p      ad=5.44p     ps=43.4u     pd=34.72u
 xmx2   IFN   IFP   xtail VEE  sg13_lv_nmos w=32u    l=0.25u ng=8   as=6.8p      ad=5.44p     ps=43.4u     pd=34.72u
-xmxt   xtail vbt   VEE   VEE  sg13_lv_nmos w=80u    l=0.5u  ng=20  as=14.96p    ad=13.6p     ps=95.48u    pd=86.8u
+xmxt   xtail vbt   ts    VEE  sg13_lv_nmos w=80u    l=0.5u  ng=20  as=14.96p    ad=13.6p     ps=95.48u    pd=86.8u
 
 * ---------------------------------------------------------------------------
 * Feedback network
@@ -78,7 +78,7 @@ xrs2   IFN   cms   VEE        rppd         w=0.5u l=19u
 * slow_cold, with the LO off, outside the project).
 xmca   dcm   cms   ctail VEE  sg13_lv_nmos w=16u    l=0.5u  ng=4   as=4.08p     ad=2.72p     ps=26.04u    pd=17.36u
 xmcb   CMOUT VCM   ctail VEE  sg13_lv_nmos w=16u    l=0.5u  ng=4   as=4.08p     ad=2.72p     ps=26.04u    pd=17.36u
-xmct   ctail vbt   VEE   VEE  sg13_lv_nmos w=32u    l=0.5u  ng=8   as=6.8p      ad=5.44p     ps=43.4u     pd=34.72u
+xmct   ctail vbt   ts    VEE  sg13_lv_nmos w=32u    l=0.5u  ng=8   as=6.8p      ad=5.44p     ps=43.4u     pd=34.72u
 xmcd   dcm   dcm   VCC   VCC  sg13_lv_pmos w=80u    l=0.25u ng=20  as=14.96p    ad=13.6p     ps=95.48u    pd=86.8u
 xmce   CMOUT dcm   VCC   VCC  sg13_lv_pmos w=80u    l=0.25u ng=20  as=14.96p    ad=13.6p     ps=95.48u    pd=86.8u
 
@@ -128,8 +128,8 @@ xmny   nz     nz     VEE    VEE  sg13_lv_nmos w=8u     l=0.5u  ng=2   as=2.72p  
 * Split tails with about 2.2 kohm of rhigh between the sources set most of
 * the pair's transconductance. rhigh falls by a third from -40 to 125 C, which
 * offsets the quad's 1/T transconductance in the loop gain.
-xmta   sa    vbt   VEE   VEE  sg13_lv_nmos w=16u    l=0.5u  ng=4   as=4.08p     ad=2.72p     ps=26.04u    pd=17.36u
-xmtb   sb    vbt   VEE   VEE  sg13_lv_nmos w=16u    l=0.5u  ng=4   as=4.08p     ad=2.72p     ps=26.04u    pd=17.36u
+xmta   sa    vbt   ts    VEE  sg13_lv_nmos w=16u    l=0.5u  ng=4   as=4.08p     ad=2.72p     ps=26.04u    pd=17.36u
+xmtb   sb    vbt   ts    VEE  sg13_lv_nmos w=16u    l=0.5u  ng=4   as=4.08p     ad=2.72p     ps=26.04u    pd=17.36u
 xrdg   sa    sb    VEE        rhigh        w=0.5u l=0.6u
 
 * Dominant pole: 2.4 pF on VBQ gives 62 degrees or more with 1 pF on each
@@ -158,6 +158,12 @@ xmom   dmi   pdb   VCC   VCC  sg13_lv_pmos w=1u     l=0.13u ng=1   as=0.34p     
 xmon   dma   pdb   VCC   VCC  sg13_lv_pmos w=1u     l=0.13u ng=1   as=0.34p     ad=0.34p     ps=2.68u     pd=2.68u
 xmoe   dnd   PD    VEE   VEE  sg13_lv_nmos w=1u     l=0.13u ng=1   as=0.34p     ad=0.34p     ps=2.68u     pd=2.68u
 xmod   dcm   pdb   VCC   VCC  sg13_lv_pmos w=1u     l=0.13u ng=1   as=0.34p     ad=0.34p     ps=2.68u     pd=2.68u
+* Every NMOS tail and their diode share the source node ts, which xmts
+* opens in power-down. With the tails' sources at VEE, xmt leaked 22 uA at
+* ff and 125 C under the pair, whose gates the feeds hold at VCC. xmts
+* drops 6 to 9 mV at the 3.7 to 4.9 mA of all the tails, the same for the
+* diode and its copies.
+xmts   ts    pdb   VEE   VEE  sg13_lv_nmos w=400u   l=0.13u ng=100 as=68p       ad=68p       ps=434u      pd=434u
 xmot   vbt   PD    VEE   VEE  sg13_lv_nmos w=1u     l=0.13u ng=1   as=0.34p     ad=0.34p     ps=2.68u     pd=2.68u
 
 * The outputs and XP and XN are left to the feeds, which pull them to VCC

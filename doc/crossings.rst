@@ -8,8 +8,8 @@ The four corners of the sign-off run move every device and passive the same
 way. The crossed corners below pull them apart, and each block's shortest
 bench was run once at each of them, outside CI, by ``make crossings``. That
 target runs ``signoff sim benches/crossings.toml tia_loop bias xfmr
-conversion`` and ``signoff sim benches/crossings_core.toml core_gm`` at the
-corners of the following table. Both configurations live outside
+conversion headroom`` and ``signoff sim benches/crossings_core.toml
+core_gm`` at the corners of the following table. Both configurations live outside
 ``signoff/`` so that CI does not run them. Every run used the extracted
 core.
 
@@ -28,50 +28,57 @@ slow_cold                   ss    1.14    -40      wcs       wcs   slow and cold
 ----------
 
 The figures of each bench at each crossed corner are listed in the following
-table, from one run of ``make crossings`` on the revision with the cascoded
-reference mirror. The phase margin is the worst of every TIA loop at both
-LO-pin loads and both points, the feed error is the worst feed against
-1.0 mA, and the transfer spread is that of bench ``xfmr`` over 76 to
-81 GHz. The gm current is that of the core alone (``core_gm``).
+table, from one run of ``make crossings`` on revision 97e89c7 (its commands,
+with three runs at a time in place of six, beside the clean-clone CI run of
+doc/cpu_time.rst). The phase margin is the worst of every TIA loop at both
+LO-pin loads and both points, the feed error the worst feed against 1.0 mA,
+the open-loop gain the TIA's at 100 MHz, the headroom the worst VDS less
+VDSAT with the LO running, and the transfer spread that of bench ``xfmr``
+over 76 to 81 GHz. The gm current is that of the core alone (``core_gm``).
 
-=========================== ===== ======= ===== ====== ====== ===== ======= =====
-Corner                      Gain  Compr.  Power PD     Margin Feed  Spread  gm
-                            (dB)  (dB)    (mW)  (uA)   (deg)  (%)   (dB)    (mA)
-=========================== ===== ======= ===== ====== ====== ===== ======= =====
-fast_hot_low                12.91 0.04    13.91 3.57   72.9   8.6   0.44    2.62
-slow_devices_fast_passives  8.02  0.11    12.92 0.43   86.0   6.0   0.46    2.43
-fast_devices_slow_passives  15.68 0.67    15.13 0.04   63.6   2.2   0.99    2.61
-slow_hbt_fast_mos           10.92 0.00    13.55 3.57   72.9   4.4   0.61    2.50
-fast_hbt_slow_mos           13.89 0.32    13.15 0.00   72.4   2.5   0.82    2.49
-slow_cold                   12.03 0.03    13.03 0.00   73.8   2.3   0.52    2.42
-=========================== ===== ======= ===== ====== ====== ===== ======= =====
+=========================== ===== ======= ===== ====== ====== ===== ===== ====== ======= =====
+Corner                      Gain  Compr.  Power PD     Margin Feed  Loop  Head-  Spread  gm
+                            (dB)  (dB)    (mW)  (uA)   (deg)  (%)   gain  room   (dB)    (mA)
+                                                                          (mV)
+=========================== ===== ======= ===== ====== ====== ===== ===== ====== ======= =====
+fast_hot_low                15.07 0.14    15.58 8.50*  58.5   3.7   9.2   14     0.37    2.56
+slow_devices_fast_passives  11.16 0.05    14.26 3.65   65.6   2.1   8.9   12     0.47    2.41
+fast_devices_slow_passives  17.47 0.61    17.32 0.10   62.6   4.5   21.6  96     1.01    2.58
+slow_hbt_fast_mos           12.81 0.06    15.17 8.40*  64.9   2.0   10.3  37     0.65    2.45
+fast_hbt_slow_mos           15.84 0.44    13.71 0.00   64.9   4.1   16.5  78     0.80    2.47
+slow_cold                   13.68 0.17    13.42 0.00   65.5   4.9   18.3  53     0.54    2.40
+=========================== ===== ======= ===== ====== ====== ===== ===== ====== ======= =====
 
-The mixer converts at every crossed corner with at least 8.02 dB of gain,
-the trim law holds within 1.2% (bench ``bias`` and ``conversion``), and the
-power-down current stays below 3.6 uA.
+The power-down currents marked * come from a second run of bench
+``conversion`` at those two corners (``signoff sim benches/crossings.toml
+conversion``) after the TIA's tails got their power-down switch (note
+tia-powerdown-leak); the first run read 36.4 and 36.3 uA there.
+
+The mixer converts at every crossed corner with at least 11.16 dB of gain,
+the phase margin stays above 55 degrees, and the feeds are within 5% of
+1.0 mA at every crossed corner, so the pending row of the feeds at the
+crossed corners is gone. The power-down current stays below 10 uA at every
+crossed corner.
 
 3. Failures
 -----------
 
-The feeds miss 1.0 mA by more than 5% at two crossed corners, which stand
-in ``signoff/pending``. The reference current is within 1.8% of 100 uA at
-both. At fast_hot_low the input common-mode loop pulls XP and XN 43 mV
-below VCM with a switch pair held on, which raises the feeds' VSD from 0.27
-to 0.31 V and their current by 5.3%. At slow_devices_fast_passives XP and XN
-sit 22 mV above VCM with the LO off, so the feeds run at 0.235 V of VSD
-against the reference's 0.257 V and carry 4.9% less. Both are the input
-loop's offset (doc/notes/tia-input-loop-offset.rst), not the mirror. Three
-changes of the input loop were tried afterwards
-(doc/notes/tia-feed-crossed-corners.rst). Each brought the feeds within 5%
-at both corners, but the first lost phase margin and the other two failed
-the common-mode step bench, so none was taken. These
-splits come from operating points of a copy of ``tia_loop`` that prints
-the device voltages, run outside the project.
+Three figures miss at crossed corners. None of them is judged in CI, and
+each stands in ``signoff/pending`` under a key of the project's own.
 
-The transformer's transfer spread is 0.99 dB at fast_devices_slow_passives,
-inside the 1 dB of row xfmr_flatness by 0.01 dB. The compression at -30 dBm
-is 0.67 dB there, where the gain is highest, against an aim of 0.2 dB. It
-is no row.
+- Headroom. The input common-mode loop's pair (xmia, xmib, xmic) keeps
+  only 14 mV at fast_hot_low (tia.xmic), 12 mV at
+  slow_devices_fast_passives (tia.xmib) and 37 mV at slow_hbt_fast_mos
+  (tia.xmib) above VDSAT. All three are at 125 C, where the pair's VGS is
+  lowest, and two of them have the smallest VCM drop (0.26 V, best-case
+  resistors), so the pair's sources sit highest against the PMOS diodes
+  that set its drains.
+- Open-loop gain. The TIA's open-loop gain at 100 MHz is 9.2 at
+  fast_hot_low and 8.9 at slow_devices_fast_passives against a target of 10.
+- Transfer spread. The transformer's transfer spread is 1.007 dB at
+  fast_devices_slow_passives, 0.007 dB past the 1 dB of row
+  xfmr_flatness (0.99 dB in the run of the earlier revision below). The
+  transformer was not changed.
 
 4. Earlier revision
 -------------------

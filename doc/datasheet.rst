@@ -251,7 +251,7 @@ following figure.
 7. Layout
 ---------
 
-The drawn core measures 142 um by 301 um (42,735 um2) and is shown in the
+The drawn core measures 143 um by 350 um (50,067 um2) and is shown in the
 following figure (``make layout-png``). The gm pair is drawn common-centroid
 in two crossed rows with a dummy at each end, and the quad as a cross-quad
 with dummies, symmetric about the RF and LO axes. The ports to the

@@ -334,7 +334,8 @@ and stands in ``signoff/pending`` or does not exist yet.
        of an LO period with the LO running (row headroom_margin, every
        corner), and ``make crossings`` repeats it. ``conversion`` prints
        the quad's base-collector voltage at the LO peak.
-     - every corner, failing (pending)
+     - every corner, met; the feeds are rppd resistors now
+       (doc/notes/tia-resistor-feeds.rst)
    * - R15
      - The power-down row counted VCC only, while the mixer still sank the
        100 uA reference in power-down.
@@ -343,7 +344,7 @@ and stands in ``signoff/pending`` or does not exist yet.
        the figure counts the IREF pin with VCC, and PD opens the reference
        path.
      - Bench ``conversion`` (row powerdown_current, every corner).
-     - every corner, failing (pending) until PD opens the path
+     - every corner, met; PD opens the path at the IREF pin
    * - R16
      - The input common-mode loop was still moving in the conversion window
        at the slow corners, and ``cmstep`` was judged at tt only.
@@ -354,7 +355,8 @@ and stands in ``signoff/pending`` or does not exist yet.
        14 ns.
      - ``tests/test_figures.py``, ``tests/test_model_bench.py``; row
        cm_step_recovery at tt, slow_hot and slow_cold.
-     - every corner; cm_step_recovery failing at the slow corners (pending)
+     - every corner; cm_step_recovery met at its three corners with the
+       current-output input loop (doc/notes/tia-input-loop-current-output.rst)
    * - R17
      - The planted fault meant to move a model figure stops the mixer
        instead.
@@ -392,7 +394,7 @@ and stands in ``signoff/pending`` or does not exist yet.
        become PMOS wide enough for VDSAT + 50 mV or rppd resistors.
      - Row headroom_margin, ``conversion``'s quad_vbc_v at slow_cold, and
        ``noise`` with the feeds' share.
-     - quad_vbc_v every corner; the rest open
+     - every corner; the feeds are resistors and the drop about 0.29 V
    * - R22
      - With the reference path open, the master mirror gate falls to VEE,
        wake-up passes 50 ns and the start-up kick misfires.
@@ -400,4 +402,4 @@ and stands in ``signoff/pending`` or does not exist yet.
      - The master gate precharged at release, the kick held from PD, a
        smaller master gate, and CI's wake-up row at the slowest corner.
      - Row wakeup_time, ``make wakeup``.
-     - open
+     - slow_cold in CI, every corner in doc/wakeup.rst, met

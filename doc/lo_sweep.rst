@@ -47,3 +47,17 @@ of 11.81 dB, and the IF common mode moved by 3.7 mV between windows, within
 the 5 mV that the measurement accepts. The quad current still moved by
 0.13 mA and XP and XN by 18 mV between the same windows, so the input
 common-mode loop had not settled there.
+
+4. Fourth revision
+------------------
+
+With the resistor feeds and the current-output input loop of revision
+97e89c7 (doc/notes/tia-input-loop-current-output.rst), the 0 dBm point at
+slow_cold was run once with the extracted core, by ``signoff sim
+signoff/reimix.toml conversion --corner slow_cold --at plo=0``. It read a
+gain of 13.53 dB, a quad current of 1.983 mA, VBQ at 0.703 V and a feed
+drop of 0.305 V. Between the window and the one 2 ns earlier the quad
+current moved by 4.7 uA and XP and XN by 0.23 mV, within the 20 uA and 2 mV
+that the measurement accepts, so the loop has settled there. With the loop
+capacitance at 3.4 pF the same run had been refused for a quad current
+drift of 20.2 uA. The rest of the sweep was not run again on this revision.

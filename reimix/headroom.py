@@ -52,8 +52,10 @@ EXEMPT = (
      "start-up kick, idle once the master runs"),
     ("tia", ("xmpi", "xmni"),
      "power-down inverter"),
-    ("tia", ("xmoq", "xmoc", "xmom", "xmon", "xmoe", "xmod", "xmot", "xmsz"),
+    ("tia", ("xmoq", "xmoc", "xmom", "xmon", "xmoe", "xmod", "xmot"),
      "power-down switches, off while running"),
+    ("tia", ("xmsz", "xmts"),
+     "power-down switches in series, in triode when on"),
 )
 
 # Bench subcircuits whose MOS stand for circuits of the chip around the

@@ -91,3 +91,10 @@ convergence" in place of "pause requested". The message is left over from
 the operating point's gmin stepping, and the point itself is accepted: its
 values continue those of the later instants, which repeat every half LO
 period.
+
+Later the stops moved to the first time point past each instant ('time >'),
+each deleted before the next is set, because stops exactly on the instants
+made the resumed transient fail with a negative time step at slow_cold and
+ngspice twice ended with a segmentation fault after the run (note
+bench-ngspice-crashes). The post now accepts instants that span one LO
+period less one sample and less the deck's 1 ps step.

@@ -31,7 +31,7 @@ The cells are listed in the following table.
 | core     | gm_stage, quad, bias and REQ (10 ohm from CT2 to VEE), drawn |
 | reimix   | core, xfmr and tia |
 
-The drawn core measures 142 um by 301 um (42,735 um2). The gm pair is drawn common-centroid in two crossed rows with a dummy at each end, and the quad as a cross-quad with dummies, symmetric about the RF and LO axes. The RF, LO, C1P/C1N and S1/S2 lines run on Metal5 and TopMetal1. The ports to the transformer are on the top edge, those to the TIA on the right and the bias pins on the bottom. The layout is shown in the following figure, made by `make layout-png`.
+The drawn core measures 143 um by 350 um (50,067 um2). The gm pair is drawn common-centroid in two crossed rows with a dummy at each end, and the quad as a cross-quad with dummies, symmetric about the RF and LO axes. The RF, LO, C1P/C1N and S1/S2 lines run on Metal5 and TopMetal1. The ports to the transformer are on the top edge, those to the TIA on the right and the bias pins on the bottom. The layout is shown in the following figure, made by `make layout-png`.
 
 ![Drawn core](doc/layout.png)
 
