@@ -5,9 +5,9 @@ Simulation time
 ------------
 
 The figures below come from one run of ``.ci/run`` in a fresh clone of
-revision 7fcb79c, with a copy of the shared folder beside it and an empty
-HOME, on an 8-core machine. Other simulations of the project ran on the same machine during the whole run, so its load stood near 10 and every span and the CPU time are higher than an idle machine gives. signoff ran up to eight simulations at once, each with one ngspice thread. The run took 43.5 minutes of wall time
-and 212.2 minutes of CPU time (user and system of the whole ``.ci/run``,
+revision 3183b8a, with the shared folder beside it and an empty
+HOME, on an 8-core machine. Nothing else ran on the machine during the run. signoff ran up to eight simulations at once, each with one ngspice thread. The run took 39.7 minutes of wall time
+and 252.3 minutes of CPU time (user and system of the whole ``.ci/run``,
 from ``time``), which covers the pytest tests, the layout, its extraction,
 DRC, LVS, both sign-off configurations and the three planted faults. The
 budget is 150 CPU minutes and the aim 120, with the I/Q pair included.
@@ -19,47 +19,39 @@ which is close to its CPU time only for a run with a core of its own.
 =========== ====== ============ ========================
 Bench       Runs   Total (min)  Longest run (min)
 =========== ====== ============ ========================
-band        4      90.6         24.78 (slow_cold)
-isolation   30     56.8         2.18 (tt sample 20)
-conversion  4      56.7         15.36 (slow_cold)
-ifband      4      40.0         11.23 (slow_cold)
-model       4      25.5         7.67 (fast_cold)
-cmstep      3      16.3         6.20 (slow_cold)
-headroom    4      8.2          2.67 (fast_cold)
-noise       1      5.3          5.28 (slow_hot)
-tia_loop    4      1.8          0.54 (slow_cold)
+band        4      65.1         17.77 (fast_cold)
+isolation   30     40.5         1.62 (tt sample 24)
+conversion  4      40.3         10.84 (fast_cold)
+model       4      29.1         7.86 (fast_cold)
+ifband      4      28.9         7.91 (slow_cold)
+cmstep      3      20.1         7.06 (slow_cold)
+wakeup      1      14.3         14.27 (slow_cold)
+headroom    4      8.9          2.80 (fast_cold)
+noise       1      6.3          6.32 (slow_hot)
+tia_loop    4      1.3          0.38 (slow_hot)
 xfmr        4      0.1          0.03 (tt)
-wakeup      1      0.0          0.04 (slow_hot)
 =========== ====== ============ ========================
 
-The spans add up to 301.4 minutes.
+The spans add up to 254.9 minutes.
 
-In that run ``wakeup`` stopped at its operating point and ``headroom`` in its
-post script, so their spans leave out the simulation they would have run
-(doc/notes/bench-reference-source-compliance.rst).
+2. Against the budget
+---------------------
 
-2. Estimate for an idle machine
--------------------------------
-
-The last run on an idle machine of this kind, on revision 7d47179, took
-79.6 CPU minutes. Since then the transients of ``conversion`` grew from 28
-to 35 ns, ``band`` from 54 to 61 ns, ``ifband`` from 20 to 27 ns, and the
-conversion runs of ``noise`` and ``model`` from 15 to 22 ns, so that every
-gain window starts after the input common-mode loop has settled. ``cmstep``
-runs 28 ns at three corners in place of 24 ns at one, and ``headroom`` adds
-four runs of about one CPU minute each. Scaled by their lengths from the
-idle run, the benches come to about 103 CPU minutes: band 24, isolation 17,
-conversion 15, model 13, ifband 11, cmstep 8, wakeup 5, headroom 4, noise 3
-and tia_loop 0.5, with about 3 minutes for the tests, the layout and the
-core. This is an estimate, not a run. It is inside the budget of 150 and
-the aim of 120, and leaves about 47 minutes for the I/Q pair against the 50
-that the plan gives it, so the pair's benches or the present ones must save
-a few minutes. The pytest tests took 112 s in place of 50 s, mostly the new
-window tests.
-
-The run before the mixer transients took the KLU solver, on revision
-b5b7258, took 176.1 CPU minutes. The CPU time of a bench moved by a factor
-of about 1.8 between idle machines of this kind.
+The run took 252.3 CPU minutes against the plan's budget of 150 for the
+whole CI with the I/Q pair, and 120 aimed at, so it is over the budget
+before the pair is added (cpu_budget in signoff/pending). The last run on
+an idle machine before this revision, on 7d47179, took 79.6 CPU minutes,
+with shorter transients (conversion 28 in place of 35 ns, band 54 in place
+of 61 ns, ifband 20 in place of 27 ns, the noise and model conversion runs
+15 in place of 22 ns) and without the headroom and wake-up benches and the
+two extra cmstep corners. Scaled by their lengths, those benches came to an
+estimate of about 103 CPU minutes, which this run exceeds by about 150
+minutes. The model bench's transistor conversion run at slow_hot took
+301 CPU seconds here, against 189 s when the same bench ran beside one other process on this
+machine earlier on the circuit of revision afe0a54, so both the circuit of
+this revision and the eight runs at once may have slowed every transient;
+this run does not separate the two. Which benches to shorten, and whether
+two runs at a time cost fewer CPU minutes, is open.
 
 3. Levers
 ---------

@@ -92,42 +92,39 @@ fast_cold   ff    1.26     -40       bcs            bcs
 ----------
 
 The figures below come from one run of ``.ci/run`` in a fresh clone of
-revision 7fcb79c (doc/cpu_time.rst), which ran ``signoff run`` on
-signoff/core.toml and signoff/reimix.toml at the nominal trim code. The core
-gave SIGNOFF PASS. The mixer gave SIGNOFF FAIL, because three rows of the
-project's own are not met (section 8) and row wakeup_time gave no value with
-the bench reference source of that revision, a PMOS mirror with compliance,
-which the next revision replaced by the ideal source again
-(doc/notes/bench-reference-source-compliance.rst). Every mixer bench
-simulated the extracted core (capacitance only), with the transformer and
-the TIA as schematics. The gain windows start at 12 ns, once the input
-common-mode loop has settled, and refuse any drift of the IF, the XP/XN
-common mode and the quad current. The loop bench (tia_loop) builds the TIA's
-surroundings from the schematics of the quad, the transformer and the bias
-cell, and the core bench (core_gm) simulates the extraction alone. The
-behavioural model's figures are listed in section 5, and the row model gives
-the model's gain against a transistor conversion run in the same bench. The
-bench that printed each figure is named in parentheses.
+revision 3183b8a (doc/cpu_time.rst), which ran ``signoff run`` on
+signoff/core.toml and signoff/reimix.toml at the nominal trim code. Both
+gave SIGNOFF PASS. Every mixer bench simulated the extracted core
+(capacitance only), with the transformer and the TIA as schematics. The
+gain windows start at 12 ns, once the input common-mode loop has settled,
+and refuse any drift of the IF, the XP/XN common mode and the quad current.
+The loop bench (tia_loop) builds the TIA's surroundings from the schematics
+of the quad, the transformer and the bias cell, and the core bench
+(core_gm) simulates the extraction alone. The behavioural model's figures
+are listed in section 5, and the row model gives the model's gain against a
+transistor conversion run in the same bench. The bench that printed each
+figure is named in parentheses.
 
 The figures at the four corners are listed in the following table.
 
 ============================================== ============ ======= ======== ========= =========
 Figure (bench)                                 Limit        tt      slow_hot slow_cold fast_cold
 ============================================== ============ ======= ======== ========= =========
-Conversion gain, 77 GHz, dB (conversion)       at least 6   13.13   11.35    11.81     12.90
-Gain change, -30 against -40 dBm, dB           .            0.11    0.02     0.11      0.29
-RF flatness, 76 to 81 GHz, dB (band)           at most 3    0.40    1.09     0.82      0.13
-IF flatness, 100 to 500 MHz, dB (ifband)       at most 3    0.15    0.33     0.14      0.01
-TIA phase margin, worst loop, deg (tia_loop)   at least 55  73.3    77.1     74.2      70.4
-DC power, mW (conversion)                      at most 20   14.18   12.98    12.85     15.37
-Quad current, LO running, mA (conversion)      .            2.06    2.00     1.99      2.05
-Worst feed against 1.0 mA, % (tia_loop)        below 5      1.2     3.4      4.1       3.4
-Quad VBC at the LO peak, V (conversion)        .            0.160   0.139    0.264     0.127
-Trim law, worst code, % (conversion)           below 5      0.42    0.97     0.88      0.23
-VCC and IREF in power-down, uA (conversion)    below 10     99.9    100.0    98.2      100.4
-Worst VDS less VDSAT, mV (headroom)            at least 50  none    none     none      none
-Transformer transfer spread, dB (xfmr)         at most 1    0.14    0.86     0.53      0.77
-Model against transistors, dB (model)          at most 1    0.11    0.43     0.38      0.04
+Conversion gain, 77 GHz, dB (conversion)       at least 6   15.16   13.61    13.67     15.27
+Gain change, -30 against -40 dBm, dB           .            0.18    0.07     0.17      0.31
+RF flatness, 76 to 81 GHz, dB (band)           at most 3    0.40    1.07     0.82      0.13
+IF flatness, 100 to 500 MHz, dB (ifband)       at most 3    0.79    1.98     0.65      0.19
+TIA phase margin, worst loop, deg (tia_loop)   at least 55  63.4    65.5     65.7      62.3
+TIA open-loop gain at 100 MHz (tia_loop)       10, aim      14.1    10.9     18.2      16.5
+DC power, mW (conversion)                      at most 20   15.58   14.08    13.39     17.41
+Quad current, LO running, mA (conversion)      .            2.02    1.96     1.93      2.07
+Worst feed against 1.0 mA, % (tia_loop)        below 5      1.78    1.86     4.98      3.15
+Quad VBC at the LO peak, V (conversion)        0.40, aim    0.146   0.149    0.272     0.108
+Trim law, worst code, % (conversion)           below 5      0.43    0.96     0.85      0.20
+VCC and IREF in power-down, uA (conversion)    below 10     0.09    0.98     0.00      0.07
+Worst VDS less VDSAT, mV (headroom)            at least 50  67      65       53        63
+Transformer transfer spread, dB (xfmr)         at most 1    0.14    0.88     0.54      0.77
+Model against transistors, dB (model)          at most 1    0.07    0.11     0.31      0.22
 ============================================== ============ ======= ======== ========= =========
 
 The figures that are taken at fewer corners are listed in the following table.
@@ -137,12 +134,12 @@ Figure (bench)                                                   Limit          
 ================================================================ =============== ============
 LO-to-RF isolation, worst of 30 mismatch samples at tt, dB       at least 40     54.8
 (isolation)
-SSB noise figure at slow_hot, estimate from .noise, dB (noise)   at most 15,     12.12
+SSB noise figure at slow_hot, estimate from .noise, dB (noise)   at most 15,     12.02
                                                                  stretch 12
-Wake-up from PD with the LO running at slow_hot, ns (wakeup)     at most 50      none
-Common-mode step recovery, tt / slow_hot / slow_cold, ns         at most 5       4.29 / 6.63 / 5.20
+Wake-up from PD with the LO running at slow_cold, ns (wakeup)    at most 50      32.6
+Common-mode step recovery, tt / slow_hot / slow_cold, ns         at most 5       1.95 / 3.12 / 3.38
 (cmstep)
-gm-stage current of the core alone, mA (core_gm, core.toml)      2.125 to 2.875  2.42 to 2.62
+gm-stage current of the core alone, mA (core_gm, core.toml)      2.125 to 2.875  2.40 to 2.59
 ================================================================ =============== ============
 
 The noise figures are estimates, because ngspice has no periodic noise
@@ -154,9 +151,11 @@ transient in the same run. The model adds the same parts with its own gain.
 The limits of the power-down current, the trim law, the feed accuracy, the
 transfer spread, the headroom, the wake-up time and the common-mode
 recovery are the project's own, judged like the specification's. The
-wake-up time is judged at slow_hot and the common-mode recovery at tt,
+wake-up time is judged at slow_cold, the corner that wakes slowest in
+``make wakeup`` (doc/wakeup.rst), and the common-mode recovery at tt,
 slow_hot and slow_cold. The power is limited at tt only, and the noise
-figure at slow_hot only.
+figure at slow_hot only. The figures at the crossed corners of ``make
+crossings`` are in doc/crossings.rst.
 
 5. Behavioural model
 --------------------
@@ -265,35 +264,28 @@ matches its schematic in LVS.
 8. Open items and release
 -------------------------
 
-Every locked row of the specification is met at every corner in the run of
-section 4. Three rows of the project's own are not met and stand in
-``signoff/pending``, so this revision is not signed off and no release is
-cut. The open items are listed below.
+Every locked row of the specification and every row of the project's own
+is met at every corner where it is judged in the run of section 4, and both
+configurations give SIGNOFF PASS. The open items, none of which is judged
+in CI, stand in ``signoff/pending`` under keys of the project's own or are
+listed below.
 
-- powerdown_current. The figure counts the current into the IREF pin with
-  VCC's, and the bias cell keeps the 100 uA reference on its master in
-  power-down, so the mixer draws 98 to 100 uA there against 10 uA. PD must
-  open the reference path, with the master gate precharged at release so
-  that wake-up stays within 50 ns.
-- headroom_margin. The TIA's feeds and loads, the VBP reference and the bias
-  cell's cascodes run in triode. The run of section 4 gave no value, and
-  bench ``headroom`` run alone on revision b74196f at tt gave -77.5 mV, with
-  the TIA's load xml2 worst (doc/notes/headroom-triode-devices.rst).
-- cm_step_recovery. The input common-mode loop recovers from the 100 uA step
-  in 6.63 ns at slow_hot and 5.20 ns at slow_cold against 5 ns
-  (doc/notes/bench-cmstep-slow-corners.rst).
-- The feeds miss 1.0 mA by 8.6% at ff, 1.14 V and 125 C and by 6.0% with
-  ss devices and best-case passives, two of the crossed corners of ``make
-  crossings`` outside CI (doc/crossings.rst), against the project's own
-  limit of 5%. This is the triode feeds' dependence on the input loop's
-  offset (doc/notes/tia-feed-crossed-corners.rst).
-- The SSB noise figure estimate at slow_hot, 12.12 dB, misses the 12 dB
-  stretch row, and the model's input P1dB, -15.0 dBm at best, misses the
-  -6 dBm stretch row at every corner. Stretch rows gate nothing.
-- The model reaches its input P1dB 2.4 dB above the transistors at tt and
-  1.4 dB above them at slow_hot, because it leaves out the quad's own
-  compression (doc/records.rst, from the records of revision 8b6a093).
+- At three crossed corners at 125 C the input common-mode loop's pair keeps
+  only 12 to 37 mV above VDSAT, the TIA's open-loop gain at 100 MHz is 8.9
+  and 9.2 at two of them against a target of 10, and the transformer's
+  transfer spread is 1.007 dB at fast_devices_slow_passives against 1 dB
+  (doc/crossings.rst).
+- The feed accuracy holds at slow_cold with 0.02 points to spare: with the
+  LO off VBQ sits 0.21 V below VCC and the input loop's PMOS output copy
+  passes 15% less than three times its diode
+  (doc/notes/tia-input-loop-current-output.rst).
+- The whole CI run took 252.3 CPU minutes against the plan's 150 with the
+  I/Q pair (doc/cpu_time.rst).
+- The SSB noise figure estimate at slow_hot misses the 12 dB stretch row by
+  0.02 dB, and the model's input P1dB, -16.1 dBm at best, misses the -6 dBm
+  stretch row at every corner. Stretch rows gate nothing.
+- The capacitance-only extraction sees no wiring resistance; the drawn
+  core's emitter and RF paths are to be redrawn and checked on an RC
+  extraction (review finding R13, doc/design_review.rst).
 
-The release check was last run on revision 8b6a093, which was signed off.
-It was not run on this revision, and cannot pass while ``signoff/pending``
-holds rows of the configuration.
+The release check was not run on this revision.

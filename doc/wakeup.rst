@@ -62,8 +62,8 @@ It prints the final offset of both common modes from VCM.
 3. Results
 ----------
 
-The bench was run at the four sign-off corners by the commands of ``make
-wakeup`` (``signoff sim signoff/reimix.toml wakeup --corner CORNER --out
+The bench was run at the four sign-off corners on revision 97e89c7 by the
+commands of ``make wakeup`` (``signoff sim signoff/reimix.toml wakeup --corner CORNER --out
 build/signoff/wakeup_CORNER``), four at a time beside other simulations on
 the 8-core machine, with the extracted core. The outcomes are listed in the
 following table: the time after the release at which each line last enters
@@ -84,4 +84,6 @@ Every corner wakes within 50 ns. slow_cold wakes slowest, because VBQ has
 the furthest to go there (0.78 V with the LO running) and the input loop
 slews it last, so the row wakeup_time runs at slow_cold in CI. The release
 sequence and the changes that brought the quad on about 20 ns earlier are
-described in doc/notes/tia-wakeup-kick.rst.
+described in doc/notes/tia-wakeup-kick.rst. The clean-clone CI run on
+revision 3183b8a, whose TIA tails got a power-down switch after these runs,
+read 32.6 ns at slow_cold (doc/cpu_time.rst).
