@@ -44,7 +44,8 @@ xml2   IFN   LOADG VCC   VCC  sg13_lv_pmos w=1152u  l=0.25u ng=144 as=198.6p    
 
 * The cross-coupled pair cancels part of the output conductance, most of it
 * now the feedback network into the 280 ohm feeds, and lifts the open-loop
-* gain at 100 MHz above 10 at the hot corners (0.48 mA tail). Its gm grows
+* gain at 100 MHz to 10.9 at slow_hot (0.48 mA tail); two crossed corners
+* at 125 C stay near 9. Its gm grows
 * at -40 C, where the DC open-loop gain reaches about 34 (slow_cold), far
 * short of latching.
 xmx1   IFP   IFN   xtail VEE  sg13_lv_nmos w=32u    l=0.25u ng=8   as=6.8p      ad=5.44p     ps=43.4u     pd=34.72u
