@@ -30,8 +30,9 @@ CM_TOLERANCE = 5e-3
 ENVELOPE_TOLERANCE_DB = 0.2
 
 # The resistor feeds' current moves about 3.5% for each 10 mV of XP/XN common
-# mode (280 ohm across 0.28 V), so 2 mV of drift is 0.7% of the feed current. 0.02 mA is 1% of the quad current,
-# a fifth of the 5% that the feeds are held to.
+# mode (280 ohm across 0.28 V), so 2 mV of drift is 0.7% of the feed current.
+# 0.02 mA is 1% of the quad current, a fifth of the 5% that the feeds are
+# held to.
 X_CM_TOLERANCE = 2e-3
 QUAD_TOLERANCE_MA = 0.02
 
