@@ -45,7 +45,8 @@ The pins of the top cell ``reimix`` are listed in the following table.
 ========== ========= =========================================================
 Pin        Direction Function
 ========== ========= =========================================================
-RFP, RFN   input     RF, 76 to 81 GHz, biased inside at the gm pair's base level
+RFP, RFN   input     RF, 76 to 81 GHz, biased inside at the gm pair's base
+                     level; the source must leave the common mode open
 LOP, LON   input     LO, -3 dBm from 100 ohm differential, biased inside at VBQ
 IFP, IFN   output    IF, common mode VCC - 0.30 V, into 0.5 pF differential
 IREF       input     100 uA reference current into the pin
@@ -67,6 +68,9 @@ Supply VCC                  1.14 to 1.26 V, 1.20 V typical
 Temperature                 -40 to 125 C, 27 C typical
 RF frequency                76 to 81 GHz, 77 GHz typical
 RF power                    -30 dBm available from 100 ohm differential
+RF source                   100 ohm differential through a 1:1 balun
+                            whose secondary floats, wired straight to
+                            RFP and RFN
 LO frequency                RF less the IF
 LO power                    -3 dBm available from 100 ohm differential
 IF                          100 to 500 MHz, 100 MHz typical
@@ -74,6 +78,12 @@ IF load                     0.5 pF differential
 Reference current IREF      100 uA
 Trim code                   4
 =========================== ============================================
+
+Every figure holds with the RF common mode left open at the pins. A source
+that returns the RF common mode to ground through an inductance, such as a
+centre-tapped balun or transformer whose tap reaches ground through a lead,
+or a floating balun reached through leads with capacitance to ground, makes
+the gm pair oscillate in common mode, and the mixer then fails to convert.
 
 The sign-off corners are listed in the following table. Resistors,
 capacitors and HBTs take the kit's worst-case (wcs) or best-case (bcs)

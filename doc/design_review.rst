@@ -403,3 +403,11 @@ and stands in ``signoff/pending`` or does not exist yet.
        smaller master gate, and CI's wake-up row at the slowest corner.
      - Row wakeup_time, ``make wakeup``.
      - slow_cold in CI, every corner in doc/wakeup.rst, met
+   * - R23
+     - A source closing the RF common mode through inductance makes the gm
+       pair oscillate in common mode.
+     - high
+     - Pin tables and operating conditions require the source to leave it
+       open.
+     - None; every bench leaves it open.
+     - no test

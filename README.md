@@ -43,7 +43,7 @@ The top-level pins of `reimix` are listed in the following table.
 
 | Pin       | Direction | Function |
 |-----------|-----------|----------|
-| RFP, RFN  | input     | RF, 76 to 81 GHz, biased inside at the gm-stage base level |
+| RFP, RFN  | input     | RF, 76 to 81 GHz, biased inside at the gm-stage base level; the source must leave the common mode open |
 | LOP, LON  | input     | LO, -3 dBm from 100 ohm differential, biased inside at VBQ |
 | IFP, IFN  | output    | IF, common mode VCC - 0.30 V, into 0.5 pF differential |
 | IREF      | input     | 100 uA reference current into the pin |
